@@ -1,0 +1,58 @@
+# ----------------------------------------------------------------------------
+# Makefile   netlists, one conversion, signoff and tests
+# ----------------------------------------------------------------------------
+
+export PDK_ROOT ?= /opt/pdk
+export PDK      := ihp-sg13g2
+export TMPDIR   ?= /tmp
+
+LEAVES   := integrator1 integrator2 ffsum comparator clkgen bias
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+SCHEMS   := $(wildcard xschem/*.sch xschem/*.sym)
+CONFIGS  := $(wildcard signoff/*.toml)
+PYTHON   ?= python3
+
+.PHONY: all netlist convert test signoff pytest clean
+
+all: netlist convert
+
+# ----------------------------------------------------------------------------
+# Netlists from xschem
+# ----------------------------------------------------------------------------
+
+netlist: $(NETLISTS)
+
+# xschem exits 0 on a missing symbol, so the log is searched as well.
+build/netlist/%.spice: xschem/%.sch $(SCHEMS) xschem/xschemrc
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc \
+	    --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o $(CURDIR)/build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1
+	@if grep -qiE 'not found|error' build/netlist/$*.log; then cat build/netlist/$*.log; rm -f $@; exit 1; fi
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+
+# ----------------------------------------------------------------------------
+# One conversion at tt
+# ----------------------------------------------------------------------------
+
+convert: netlist
+	signoff sim signoff/aucratio.toml modulator_tt --corner tt
+
+# ----------------------------------------------------------------------------
+# Sign-off and own tests
+# ----------------------------------------------------------------------------
+
+test: netlist pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	@status=0; for config in $(CONFIGS); do \
+	    case $$config in *.limits.toml) continue;; esac; \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build
