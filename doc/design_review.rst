@@ -1,0 +1,163 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst   findings against the plan and their cover
+.. ----------------------------------------------------------------------------
+
+=========================
+aucratio design review
+=========================
+
+1. Findings
+===========
+
+The plan was reviewed before any circuit was designed, by working concrete
+cases through it at the worst corner. Each finding below was shown with a
+failing case. The table gives the case, its severity, the fix that went into
+the first cut, and the bench or run that covers it. Findings R13 to R15 come
+from a second reading of the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - rst shorted Ci from input to output, so OTA1's inputs left reset at
+       vocm and the PMOS tail had -5 mV of headroom at ss_cold, which slowed
+       settling to about 0.8 us.
+     - blocker
+     - rst shorts the two outputs together and the two inputs together. In
+       p2 the Cs1 input-side plates go to vcmi and the Cs2 ones to vocm, which
+       returns the input common mode toward vcmi every cycle.
+     - int1_settle starts from a real rst edge. int1_reset prints the input
+       common-mode error and the tail Vsd 32 cycles after rst falls, held by
+       the project rows int1_reset_cm and int1_reset_tail.
+   * - R2
+     - A PMOS-input StrongARM rests with both outputs low, the forbidden input
+       of a NAND latch, so p1x and p1y could both be on and the loop lost its
+       feedback.
+     - major
+     - NOR SR latch, and cmp is the complement of p2d (evaluate from the fall
+       of p2d, hold through p1, reset in p2).
+     - comparator_decide counts latch errors (d equal to db while p1d is high,
+       or a wrong decision), held by the project row comparator_latch.
+   * - R3
+     - Phase margin was benched only in the integrating phase. In p1 the
+       feedback factor of OTA1 rises to about 0.95 and its load falls, so the
+       margin can drop to about 36 degrees.
+     - major
+     - int1_loop and int2_loop run both phases, each with its real load, and
+       report the lower margin.
+     - The locked phase-margin rows, with pm_deg the lower of the two phases.
+   * - R4
+     - The OTA inputs, the Cs1 plates and the CMFB control node are held only
+       by charge, so .op set them by leakage and a loop bench read gain at a
+       railed bias.
+     - major
+     - The loop benches run to a periodic steady state, hold the charge-held
+       nodes with bench-only elements that are open at loop frequencies, and
+       print the operating point they used.
+     - int1_loop and int2_loop, held by the project rows int1_loop_opp_* and
+       int2_loop_opp_* (20 mV).
+   * - R5
+     - The flicker noise of OTA1 enters like an offset and, with a 56 um^2
+       input pair, alone exceeded the in-band noise that 78 dB allows.
+     - blocker
+     - Input devices of at least 200 um^2, NMOS sinks of at least 75 um^2,
+       Cs1 = 6 pF and Ci1 = 15 pF. Chopping of OTA1 follows if the model's
+       margin at the worst corner is under 2 dB.
+     - int1_noise prints the sampled noise in p1 and p2 and the flicker level
+       from .noise. The model and its sndr row are not built yet and are on
+       the pending list.
+   * - R6
+     - The bench table added to about 120 CPU minutes, not 80, and a slow
+       whole-circuit run could reach the bench time-out.
+     - major
+     - The whole circuit was timed on a 20-cycle slice before the long benches
+       were fixed, and the long benches carry ``minutes``.
+     - Slice time and CI wall time, recorded in the README.
+   * - R7
+     - With vocm = 0.375·vdd the lowest output left 15 mV above the NMOS
+       cascode stack at ss_hot, and no row measured gain away from vocm.
+     - major
+     - vocm = 0.42·vdd, rppd for the bias resistor, gain_db taken as the
+       lowest over outputs preset to 0 and ±0.24 V, and int1_settle starting
+       from x1 = -0.24 V.
+     - The locked loop-gain and settling rows.
+   * - R8
+     - The decimator's first codes after reset are wrong, and an all-ones
+       bitstream wraps a 25-bit register.
+     - major
+     - 26-bit signed datapath saturated to 24 bits, valid held low until the
+       third output after reset.
+     - decimator_bench. The decimator is not built yet and is on the pending
+       list.
+   * - R9
+     - The comparator's input common mode reached 0.57 V with the sum node
+       reset to the wrong reference, and its decision window was undefined.
+     - minor
+     - Sum node reset to vcmi and Cf plates to vocm in p1, and a 1 mV input
+       decided within the gap.
+     - comparator_decide, held by the project row comparator_margin.
+   * - R10
+     - Cs1 = 12 pF settles through 10 kohm in about 3.7 time constants, so the
+       X and Y wires settle differently and give a distortion term near -64 dB.
+     - minor
+     - Cs1 stays at 6 pF. The 86 dB stretch needs chopping.
+     - int1_sample prints the ratio error of the sampled charges, held by the
+       project row int1_sample_ratio.
+   * - R11
+     - 300 ns over 45 ns is 6.7 time constants, which settles to 0.13%, not
+       0.1%.
+     - minor
+     - Time constant of at most 43 ns, gm1 of at least 150 uS at ss_hot with
+       capacitors at wcs.
+     - The locked settling rows.
+   * - R12
+     - The agreement bench used the modulator_tt input while its row is at
+       B = +0.5, and a short rst after a supply ramp could end before the bias
+       has started.
+     - minor
+     - agreement runs its own transient at B = +0.5, X + Y = 0.4 V, and rst
+       is held until the bias has started after a ramp.
+     - The agreement bench and a power-up run at ss_cold. Both are on the
+       pending list.
+   * - R13
+     - The noise budget totals 79.4 dB at 125 C, so the plan's own rule (chop
+       OTA1 below 2 dB of margin) is already met, yet no block or bench had a
+       chopper. The budget also leaves out the PMOS current sources of the
+       folded cascode.
+     - major
+     - None yet. The chopper changes integrator1, clkgen and every
+       integrator1 bench, and waits for the model's noise margin.
+     - Listed on the pending list as chopper_ota1.
+   * - R14
+     - With rst high the CMFB control node was clamped to its bias and
+       nothing set the output common mode. A 2% branch imbalance drifts about
+       18 mV/us, so a 30 us power-up reset rails both OTAs.
+     - major
+     - The clocked CMFB keeps control during rst, and CLK must run during
+       reset.
+     - int1_reset and int1_settle run with the CMFB active through rst. The
+       long-reset power-up run with mismatch is on the pending list.
+   * - R15
+     - The SNDR sweep had no stated X + Y or amplitude bound, so it could pass
+       on X up to 0.37 V, and a tone above 977 Hz puts every harmonic out of
+       band.
+     - major
+     - The sndr bench sweeps B at X + Y = 0.4 V with X and Y within 0 to
+       0.3 V (|B| <= 0.5) and a coherent tone below 650 Hz.
+     - The sndr bench. It is not built yet and is on the pending list.
+
+2. Checked and found sound
+==========================
+
+The loop sign and the bitstream mean, the offset referral 2·Vos/(X + Y) and
+the two-drift offset bench, the loop filter and its noise transfer function,
+the triangular estimator's resolution, the kT/C arithmetic, the second
+integrator's noise, the power budget, capacitor mismatch and input-switch
+charge injection, comparator kickback, and a brief overlap of p1d with p2 at
+ff_cold.
