@@ -62,3 +62,86 @@ The operating point fails at every corner (gmin and source stepping) because
 of the bistable latch and the floating sum node, and ngspice falls back to a
 transient operating point. comparator_decide ignores the first microsecond
 for this reason.
+
+2. First integrator
+===================
+
+2.1 Output common mode railed during reset
+------------------------------------------
+
+rst tied the CMFB control node to its bias and left the output common mode to
+device matching, so it drifted to 0.09 V during a long reset. The CMFB now has
+no reset switch, and the clocked loop keeps control through rst (clk must run
+during reset).
+
+2.2 Output common mode off by 34 mV
+-----------------------------------
+
+The CMFB reference replica was a single 1.9 um finger against the sinks'
+2 um fingers. The replica now uses the sinks' finger width, and its width was
+set to 3.7 um (two fingers) to cancel the PMOS mirror's Vsd difference, which
+had left +12 mV at tt and +20 mV at ff_cold.
+
+2.3 PMOS cascode bias collapsed at ss_hot
+-----------------------------------------
+
+vcp fell to 0.17 V and left the PMOS sources 0.10 V of Vsd. vcp now comes from
+a stacked replica (a half-current source unit in triode under a cascode of
+eight times the density).
+
+2.4 Loop gain too low
+---------------------
+
+With 0.5 um cascodes the loop gain was 44 dB. The NMOS cascodes are now
+96u/3u and the PMOS cascodes 32u/2u, for 55 dB at tt. At ss_hot the low
+output at the -0.24 V preset leaves the NMOS sink and cascode about 0.34 V
+where they need more, and the loop gain there is 45.4 dB (51.9 dB at the 0 V
+preset). Wider sinks, shorter sinks and a lower cascode bias either made it
+worse or cost gain at tt. The row stays on the pending list. Gain boosting,
+a second stage or more output headroom is needed.
+
+2.5 Settling too slow at ss_hot
+-------------------------------
+
+With a 26 uA tail and 7 uA output branches the step took 450 ns at ss_hot.
+The tail is now 28 uA and the branches 8 uA, for 380 ns.
+
+2.6 Input common mode away from vcmi
+------------------------------------
+
+Cs1 samples the inputs at their 0.25 V common mode and its input-side plates
+return to vcmi = 0.21·vdd in p2, so the OTA input settles near
+2·vcmi - 0.25 V less the switches' charge injection. That is -29 to -36 mV at
+1.08 V and +31 mV at ff_cold. Shorting the input-side plates in p2 instead was
+tried and removes the common-mode restoration altogether (-38 mV), so it was
+reverted. A reference for the p2 plates at the input common mode, or vcmi
+closer to 0.25 V, is needed. The tail keeps 0.43 V or more of Vsd at every
+corner, so the shift costs no headroom, but the project's 20 mV rows are
+missed and stay on the pending list.
+
+2.7 Loop bench errors
+---------------------
+
+A Tian probe with the wrong orientation returns the inverse loop gain. The +
+terminal is on the feedback side, with the current injected there, which was
+checked on an ideal loop first. An ``alter`` with two parameters on one line
+dropped the AC phase, so the differential run was in fact common-mode, and
+each alter now sets one parameter. Hold inductors of 1e12 H resonated with
+the node capacitances between 1 and 100 Hz, and 1e18 H is used. The steady
+state had not converged after five cycles (-96 mV input common mode at
+ss_hot), so the summing nodes and top plates start from vcmi and the presets
+are held for 10 to 16 cycles.
+
+2.8 Noise deck
+--------------
+
+ngspice's onoise_total is an rms value, not a power, and a ``save`` line
+stops .noise from storing its data. The deck squares the total and has no
+save line. An E source with ``vol=`` broke the transient operating point and
+was replaced by two linear E sources.
+
+2.9 Subcell pins
+----------------
+
+xschem exited with code 10 because the subcell symbols had every pin inout
+against ipin and opin in the schematics. The symbol pin directions now match.

@@ -1,0 +1,141 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {--------------------------------------------------------
+integrator1_ota.sch   PMOS-input folded-cascode OTA
+--------------------------------------------------------} -600 -1000 0 0 0.4 0.4 {}
+C {iopin.sym} -900 -800 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -900 -760 0 0 {name=p2 lab=vss}
+C {ipin.sym} -900 -720 0 0 {name=p3 lab=inp}
+C {ipin.sym} -900 -680 0 0 {name=p4 lab=inn}
+C {opin.sym} -900 -640 0 0 {name=p5 lab=op}
+C {opin.sym} -900 -600 0 0 {name=p6 lab=on}
+C {ipin.sym} -900 -560 0 0 {name=p7 lab=cmc}
+C {iopin.sym} -900 -520 0 0 {name=p8 lab=ibias}
+C {opin.sym} -900 -480 0 0 {name=p9 lab=vbn}
+T {PMOS sources are 1 uA units (4u/2u) of the ibias diode} -900 -380 0 0 0.3 0.3 {}
+T {sg13_lv junction areas come from w and ng (ad, as, pd, ps left at 0)} -900 -340 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 -600 0 0 {name=MPR l=2u w=4u ng=1 m=10 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -580 -570 0 1 {name=l1 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} -620 -600 0 0 {name=l2 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} -580 -630 0 1 {name=l3 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -580 -600 0 1 {name=l4 sig_type=std_logic lab=vdd}
+T {ibias diode, 10 uA} -540 -620 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -600 0 0 {name=MPT l=2u w=4u ng=1 m=28 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -280 -570 0 1 {name=l5 sig_type=std_logic lab=tail}
+C {lab_pin.sym} -320 -600 0 0 {name=l6 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} -280 -630 0 1 {name=l7 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -280 -600 0 1 {name=l8 sig_type=std_logic lab=vdd}
+T {tail 28 uA} -240 -620 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -350 0 0 {name=MP1 l=1.5u w=140u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -380 -320 0 1 {name=l9 sig_type=std_logic lab=xa}
+C {lab_pin.sym} -420 -350 0 0 {name=l10 sig_type=std_logic lab=inn}
+C {lab_pin.sym} -380 -380 0 1 {name=l11 sig_type=std_logic lab=tail}
+C {lab_pin.sym} -380 -350 0 1 {name=l12 sig_type=std_logic lab=tail}
+T {input pair, 210 um^2 (flicker), gm 235 uS at ss_hot} -340 -370 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -350 0 0 {name=MP2 l=1.5u w=140u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -80 -320 0 1 {name=l13 sig_type=std_logic lab=xb}
+C {lab_pin.sym} -120 -350 0 0 {name=l14 sig_type=std_logic lab=inp}
+C {lab_pin.sym} -80 -380 0 1 {name=l15 sig_type=std_logic lab=tail}
+C {lab_pin.sym} -80 -350 0 1 {name=l16 sig_type=std_logic lab=tail}
+T {matched half of MP1} -40 -370 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 100 0 0 {name=MN1 l=4u w=44u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 70 0 1 {name=l17 sig_type=std_logic lab=xa}
+C {lab_pin.sym} -420 100 0 0 {name=l18 sig_type=std_logic lab=cmc}
+C {lab_pin.sym} -380 130 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -380 100 0 1 {name=l20 sig_type=std_logic lab=vss}
+T {sink, 176 um^2 (flicker, low Vdsat)} -340 80 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 100 0 0 {name=MN2 l=4u w=44u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -80 70 0 1 {name=l21 sig_type=std_logic lab=xb}
+C {lab_pin.sym} -120 100 0 0 {name=l22 sig_type=std_logic lab=cmc}
+C {lab_pin.sym} -80 130 0 1 {name=l23 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -80 100 0 1 {name=l24 sig_type=std_logic lab=vss}
+T {matched half of MN1} -40 80 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MNC1 l=3u w=96u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -30 0 1 {name=l25 sig_type=std_logic lab=op}
+C {lab_pin.sym} 180 0 0 0 {name=l26 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 220 30 0 1 {name=l27 sig_type=std_logic lab=xa}
+C {lab_pin.sym} 220 0 0 1 {name=l28 sig_type=std_logic lab=vss}
+T {NMOS cascode, long for gain at 125 C} 260 -20 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MNC2 l=3u w=96u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 -30 0 1 {name=l29 sig_type=std_logic lab=on}
+C {lab_pin.sym} 480 0 0 0 {name=l30 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 520 30 0 1 {name=l31 sig_type=std_logic lab=xb}
+C {lab_pin.sym} 520 0 0 1 {name=l32 sig_type=std_logic lab=vss}
+T {matched half of MNC1} 560 -20 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -250 0 0 {name=MPC1 l=2u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -220 0 1 {name=l33 sig_type=std_logic lab=op}
+C {lab_pin.sym} 180 -250 0 0 {name=l34 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 220 -280 0 1 {name=l35 sig_type=std_logic lab=ya}
+C {lab_pin.sym} 220 -250 0 1 {name=l36 sig_type=std_logic lab=vdd}
+T {PMOS cascode} 260 -270 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -250 0 0 {name=MPC2 l=2u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -220 0 1 {name=l37 sig_type=std_logic lab=on}
+C {lab_pin.sym} 480 -250 0 0 {name=l38 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 520 -280 0 1 {name=l39 sig_type=std_logic lab=yb}
+C {lab_pin.sym} 520 -250 0 1 {name=l40 sig_type=std_logic lab=vdd}
+T {matched half of MPC1} 560 -270 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -500 0 0 {name=MPS1 l=2u w=4u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -470 0 1 {name=l41 sig_type=std_logic lab=ya}
+C {lab_pin.sym} 180 -500 0 0 {name=l42 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 220 -530 0 1 {name=l43 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 -500 0 1 {name=l44 sig_type=std_logic lab=vdd}
+T {output source, 8 uA} 260 -520 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -500 0 0 {name=MPS2 l=2u w=4u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -470 0 1 {name=l45 sig_type=std_logic lab=yb}
+C {lab_pin.sym} 480 -500 0 0 {name=l46 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 520 -530 0 1 {name=l47 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 520 -500 0 1 {name=l48 sig_type=std_logic lab=vdd}
+T {matched half of MPS1} 560 -520 0 0 0.25 0.25 {}
+T {cascode and sink references} 900 -700 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -600 0 0 {name=MPA l=2u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 -570 0 1 {name=l49 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 880 -600 0 0 {name=l50 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 920 -630 0 1 {name=l51 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 -600 0 1 {name=l52 sig_type=std_logic lab=vdd}
+T {2 uA} 960 -620 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -300 0 0 {name=MNAC l=3u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -330 0 1 {name=l53 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 880 -300 0 0 {name=l54 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 920 -270 0 1 {name=l55 sig_type=std_logic lab=na}
+C {lab_pin.sym} 920 -300 0 1 {name=l56 sig_type=std_logic lab=vss}
+T {cascode replica} 960 -320 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -150 0 0 {name=MNA l=4u w=3.7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -180 0 1 {name=l57 sig_type=std_logic lab=na}
+C {lab_pin.sym} 880 -150 0 0 {name=l58 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 920 -120 0 1 {name=l59 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 -150 0 1 {name=l60 sig_type=std_logic lab=vss}
+T {sink replica, 2 of 22 fingers, width set for out CM} 960 -170 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -600 0 0 {name=MPB l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -570 0 1 {name=l61 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 1180 -600 0 0 {name=l62 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1220 -630 0 1 {name=l63 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 -600 0 1 {name=l64 sig_type=std_logic lab=vdd}
+T {1 uA} 1260 -620 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -300 0 0 {name=MNB l=6u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -330 0 1 {name=l65 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 1180 -300 0 0 {name=l66 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 1220 -270 0 1 {name=l67 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 -300 0 1 {name=l68 sig_type=std_logic lab=vss}
+T {sets the fold-node voltage} 1260 -320 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -600 0 0 {name=MPCT l=2u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 -570 0 1 {name=l69 sig_type=std_logic lab=pm}
+C {lab_pin.sym} 1480 -600 0 0 {name=l70 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1520 -630 0 1 {name=l71 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1520 -600 0 1 {name=l72 sig_type=std_logic lab=vdd}
+T {source replica at half current, triode} 1560 -620 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -450 0 0 {name=MPCB l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 -420 0 1 {name=l73 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 1480 -450 0 0 {name=l74 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 1520 -480 0 1 {name=l75 sig_type=std_logic lab=pm}
+C {lab_pin.sym} 1520 -450 0 1 {name=l76 sig_type=std_logic lab=vdd}
+T {cascode replica at 8x density} 1560 -470 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -300 0 0 {name=MNCB l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -330 0 1 {name=l77 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 1480 -300 0 0 {name=l78 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1520 -270 0 1 {name=l79 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1520 -300 0 1 {name=l80 sig_type=std_logic lab=vss}
+T {about 1 uA} 1560 -320 0 0 0.25 0.25 {}
