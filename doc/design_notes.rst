@@ -145,3 +145,74 @@ was replaced by two linear E sources.
 
 xschem exited with code 10 because the subcell symbols had every pin inout
 against ipin and opin in the schematics. The symbol pin directions now match.
+
+3. Second integrator
+====================
+
+3.1 Ratioed mirrors wrong
+-------------------------
+
+In these models an NMOS of w = 16u carries 2.6 times the current of w = 8u at
+the same bias, so the ratioed mirrors of the first drawing were off, the CMFB
+control sat 48 mV from vbn and the output common mode about 50 mV low. Every
+mirror of OTA2 is now built from identical unit devices.
+
+3.2 Output common mode jumped between phases
+--------------------------------------------
+
+Charge from 1 um wide CMFB switches into 0.1 pF and 0.05 pF capacitors moved
+the output common mode by 60 mV between phases. The CMFB capacitors are now
+0.3 pF and 0.15 pF, and the switches on the control node are 0.15u/0.5u. That
+also balances the control-node leakage at the hot crossing (-17 mV) against
+the injection at ff_cold (+16 mV).
+
+3.3 OTA2 gain short at ss_hot
+-----------------------------
+
+The sinks ran at Vds near Vdsat and the cascodes had little gain. Longer and
+wider unit sinks, two-unit cascodes, a wide-swing cascode bias and
+lower-density PMOS sources bought about 2 dB at the ±0.24 V presets. The loop
+gain at ss_hot is 43.6 dB (the OTA about 47.6 dB), which no locked row bounds,
+and integrator2 settles to 0.1% in 453 ns at ss_hot. The effect on the
+modulator is judged by modulator_dc.
+
+3.4 Loop bench operating point
+------------------------------
+
+The holds made the operating point fail, and at ss_cold the p2 configuration
+converged to a wrong state. The bench starts from a ``uic`` transient with
+``.option rshunt=1e12``. ``.ic`` on vcmi and vocm was lost because cap_cmim
+keeps its capacitance behind an internal node, so the internal nodes get
+``.ic`` too. The input common mode recovers by two thirds a cycle from that
+start, so the transient runs for 20 us before the holds. The loop gain read
+at 10 Hz was 13 dB under its plateau because of the leakage of the off L = 1 um
+switches at the OTA inputs, so it is read at 1 kHz. The control node is held
+by a servo on the output common mode through the hold inductor, which a plain
+hold of a sampled value cannot do without an open-loop error at DC.
+
+4. Bias
+=======
+
+4.1 Divider ratio 0.177
+-----------------------
+
+The rhigh bodies were on a floating net, and the divider gave 0.177·vdd
+instead of 0.21·vdd. Every resistor body is now tied to vss.
+
+4.2 Output mirror ratio 4.9
+---------------------------
+
+The beta multiplier ran in weak inversion with 4u/2u devices, and the drain
+voltage difference of the output mirror gave 4.9 times instead of 4. The core
+now runs in moderate inversion with 1.5u/4u units, and the rppd length sets
+10 uA at tt.
+
+4.3 Bias current spread
+-----------------------
+
+The beta multiplier holds gm roughly constant, not current. ibias1 runs from
+6.0 uA (ss_cold) to 11.4 uA (ss_hot) over the corners and up to 15.2 uA at the
+ss, 125 C crossing with bcs resistors, and the bias cell draws 26.7 uA at
+ss_hot against its 25 uA budget at typical. The integrator benches take their
+bias from a bench current source, so this spread is carried into the whole
+circuit only by modulator_dc.
