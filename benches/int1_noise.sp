@@ -51,7 +51,10 @@ vp1y  p1ys  0 0
 rp1x  p1xs  p1x  100
 rp1y  p1ys  p1y  100
 
-.ic v(xdut.sump)={0.21*vdd} v(xdut.sumn)={0.21*vdd} v(xdut.tp)={0.21*vdd} v(xdut.tn)={0.21*vdd}
+* Start hints for the floating Cs1 plates and the outputs. An .ic or a .nodeset
+* on the sum nodes fights the rst switches to vcmi and stops the first time step.
+.nodeset v(xdut.tp)={0.21*vdd} v(xdut.tn)={0.21*vdd} v(op)={0.42*vdd} v(on)={0.42*vdd}
++        v(fp)={0.42*vdd} v(fn)={0.42*vdd}
 
 vcmi  vcmis 0 {0.21*vdd}
 vocm  vocms 0 {0.42*vdd}

@@ -55,13 +55,13 @@ T {as MX1} -440 -720 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 -900 0 0 {name=MR1 l=0.25u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 -930 0 1 {name=l17 sig_type=std_logic lab=ap}
 C {lab_pin.sym} -220 -900 0 0 {name=l18 sig_type=std_logic lab=p2d}
-C {lab_pin.sym} -180 -870 0 1 {name=l19 sig_type=std_logic lab=vcmi}
+C {lab_pin.sym} -180 -870 0 1 {name=l19 sig_type=std_logic lab=vcmx}
 C {lab_pin.sym} -180 -900 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {as MX1} -140 -920 0 0 0.25 0.25 {}
+T {as MX1, returns to the input CM} -140 -920 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 -700 0 0 {name=MR2 l=0.25u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 -730 0 1 {name=l21 sig_type=std_logic lab=an}
 C {lab_pin.sym} -220 -700 0 0 {name=l22 sig_type=std_logic lab=p2d}
-C {lab_pin.sym} -180 -670 0 1 {name=l23 sig_type=std_logic lab=vcmi}
+C {lab_pin.sym} -180 -670 0 1 {name=l23 sig_type=std_logic lab=vcmx}
 C {lab_pin.sym} -180 -700 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {as MX1} -140 -720 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 100 -900 0 0 {name=CS1P model=cap_cmim w=63.25u l=63.25u m=1 spiceprefix=X}
@@ -112,12 +112,21 @@ C {lab_pin.sym} -820 -350 0 0 {name=l50 sig_type=std_logic lab=rst}
 C {lab_pin.sym} -780 -320 0 1 {name=l51 sig_type=std_logic lab=on}
 C {lab_pin.sym} -780 -350 0 1 {name=l52 sig_type=std_logic lab=vss}
 T {passes 0.57 V at ss_cold} -740 -370 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -500 -350 0 0 {name=MRI l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 -350 0 0 {name=MRIP l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -480 -380 0 1 {name=l53 sig_type=std_logic lab=sump}
 C {lab_pin.sym} -520 -350 0 0 {name=l54 sig_type=std_logic lab=rst}
-C {lab_pin.sym} -480 -320 0 1 {name=l55 sig_type=std_logic lab=sumn}
+C {lab_pin.sym} -480 -320 0 1 {name=l55 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} -480 -350 0 1 {name=l56 sig_type=std_logic lab=vss}
 T {small, low injection} -440 -370 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 -200 0 0 {name=MRIN l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -480 -230 0 1 {name=l104 sig_type=std_logic lab=sumn}
+C {lab_pin.sym} -520 -200 0 0 {name=l105 sig_type=std_logic lab=rst}
+C {lab_pin.sym} -480 -170 0 1 {name=l106 sig_type=std_logic lab=vcmi}
+C {lab_pin.sym} -480 -200 0 1 {name=l107 sig_type=std_logic lab=vss}
+T {as MRIP} -440 -220 0 0 0.25 0.25 {}
+T {Both sum nodes go to vcmi during rst, not only to each other. The output common
+mode is still settling when rst falls, and through Ci1 it drags the sum nodes,
+which then recover only through the Cs1 charge each cycle.} 900 -450 0 0 0.2 0.2 {}
 C {integrator1_ota.sym} 0 -300 0 0 {name=xota}
 C {lab_pin.sym} -100 -300 0 0 {name=l57 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -100 -280 0 0 {name=l58 sig_type=std_logic lab=vss}
@@ -179,3 +188,29 @@ C {capa.sym} 200 350 0 0 {name=CW6 m=1 value=20f footprint=1206 device="ceramic 
 C {lab_pin.sym} 200 320 0 1 {name=l92 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 200 380 0 1 {name=l93 sig_type=std_logic lab=vss}
 T {estimated load} 260 330 0 0 0.25 0.25 {}
+T {input common-mode reference} -800 550 0 0 0.3 0.3 {}
+T {Cs1 input plates return to vcmx, the mean of the four inputs, so the OTA input
+common mode settles at vcmi whatever the source common mode. Equal arms scale X and Y
+by the same factor, so B is unchanged. The arms are kept at 250 kohm because vcmx is
+the only common-mode reference of the sum nodes in p2. At 1.5 Mohm the recovery after
+reset had a time constant of about 15 us instead of 6 us.} -800 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} -800 750 0 0 {name=RA1 w=1u l=176u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -800 720 0 1 {name=l94 sig_type=std_logic lab=xp}
+C {lab_pin.sym} -800 780 0 1 {name=l95 sig_type=std_logic lab=vcmx}
+T {250 kohm, 4% load on 10 kohm} -770 790 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} -550 750 0 0 {name=RA2 w=1u l=176u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -550 720 0 1 {name=l96 sig_type=std_logic lab=xn}
+C {lab_pin.sym} -550 780 0 1 {name=l97 sig_type=std_logic lab=vcmx}
+T {as RA1} -520 790 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} -300 750 0 0 {name=RA3 w=1u l=176u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -300 720 0 1 {name=l98 sig_type=std_logic lab=yp}
+C {lab_pin.sym} -300 780 0 1 {name=l99 sig_type=std_logic lab=vcmx}
+T {as RA1} -270 790 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} -50 750 0 0 {name=RA4 w=1u l=176u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -50 720 0 1 {name=l100 sig_type=std_logic lab=yn}
+C {lab_pin.sym} -50 780 0 1 {name=l101 sig_type=std_logic lab=vcmx}
+T {as RA1} -20 790 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 200 750 0 0 {name=CMX model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
+C {lab_pin.sym} 200 720 0 1 {name=l102 sig_type=std_logic lab=vcmx}
+C {lab_pin.sym} 200 780 0 1 {name=l103 sig_type=std_logic lab=vss}
+T {3 pF, bottom plate on vss, so no extra load} 230 790 0 0 0.25 0.25 {}

@@ -16,7 +16,7 @@ C {opin.sym} -900 -600 0 0 {name=p6 lab=on}
 C {ipin.sym} -900 -560 0 0 {name=p7 lab=cmc}
 C {iopin.sym} -900 -520 0 0 {name=p8 lab=ibias}
 C {opin.sym} -900 -480 0 0 {name=p9 lab=vbn}
-T {PMOS sources are 1 uA units (4u/2u) of the ibias diode} -900 -380 0 0 0.3 0.3 {}
+T {PMOS sources are 1 uA units (4u/2u) of the ibias diode, 2u/2u gives 0.5 uA} -900 -380 0 0 0.3 0.3 {}
 T {sg13_lv junction areas come from w and ng (ad, as, pd, ps left at 0)} -900 -340 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -600 -600 0 0 {name=MPR l=2u w=4u ng=1 m=10 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -580 -570 0 1 {name=l1 sig_type=std_logic lab=ibias}
@@ -54,15 +54,15 @@ C {lab_pin.sym} -120 100 0 0 {name=l22 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} -80 130 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -80 100 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {matched half of MN1} -40 80 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MNC1 l=3u w=96u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MNC1 l=1u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l25 sig_type=std_logic lab=op}
-C {lab_pin.sym} 180 0 0 0 {name=l26 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 180 0 0 0 {name=l26 sig_type=std_logic lab=gba}
 C {lab_pin.sym} 220 30 0 1 {name=l27 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 220 0 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {NMOS cascode, long for gain at 125 C} 260 -20 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MNC2 l=3u w=96u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {boosted cascode, small gate for a fast boost loop} 260 -20 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MNC2 l=1u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 1 {name=l29 sig_type=std_logic lab=on}
-C {lab_pin.sym} 480 0 0 0 {name=l30 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 480 0 0 0 {name=l30 sig_type=std_logic lab=gbb}
 C {lab_pin.sym} 520 30 0 1 {name=l31 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 520 0 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {matched half of MNC1} 560 -20 0 0 0.25 0.25 {}
@@ -102,7 +102,7 @@ C {lab_pin.sym} 920 -330 0 1 {name=l53 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 880 -300 0 0 {name=l54 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 920 -270 0 1 {name=l55 sig_type=std_logic lab=na}
 C {lab_pin.sym} 920 -300 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {cascode replica} 960 -320 0 0 0.25 0.25 {}
+T {cascode replica, sets na} 960 -320 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -150 0 0 {name=MNA l=4u w=3.7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -180 0 1 {name=l57 sig_type=std_logic lab=na}
 C {lab_pin.sym} 880 -150 0 0 {name=l58 sig_type=std_logic lab=vbn}
@@ -139,3 +139,66 @@ C {lab_pin.sym} 1480 -300 0 0 {name=l78 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1520 -270 0 1 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 -300 0 1 {name=l80 sig_type=std_logic lab=vss}
 T {about 1 uA} 1560 -320 0 0 0.25 0.25 {}
+T {cascode gain boost, one amplifier a side} 900 100 0 0 0.3 0.3 {}
+T {Each amplifier holds its fold node at na, the drain of the sink replica, so the low
+output keeps the cascode out of triode. The pair is PMOS because na sits near 0.2 V.} 900 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 300 0 0 {name=MBTA l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 270 0 1 {name=l100 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 880 300 0 0 {name=l101 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 920 330 0 1 {name=l102 sig_type=std_logic lab=bta}
+C {lab_pin.sym} 920 300 0 1 {name=l103 sig_type=std_logic lab=vdd}
+T {tail 0.5 uA} 940 280 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 450 0 0 {name=MBIA l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 420 0 1 {name=l104 sig_type=std_logic lab=bta}
+C {lab_pin.sym} 880 450 0 0 {name=l105 sig_type=std_logic lab=xa}
+C {lab_pin.sym} 920 480 0 1 {name=l106 sig_type=std_logic lab=gba}
+C {lab_pin.sym} 920 450 0 1 {name=l107 sig_type=std_logic lab=bta}
+T {input, inverting to the gate} 940 430 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1150 450 0 0 {name=MBRA l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1170 420 0 1 {name=l108 sig_type=std_logic lab=bta}
+C {lab_pin.sym} 1130 450 0 0 {name=l109 sig_type=std_logic lab=na}
+C {lab_pin.sym} 1170 480 0 1 {name=l110 sig_type=std_logic lab=bda}
+C {lab_pin.sym} 1170 450 0 1 {name=l111 sig_type=std_logic lab=bta}
+T {reference input} 1190 430 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 650 0 0 {name=MBMA l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 620 0 1 {name=l112 sig_type=std_logic lab=gba}
+C {lab_pin.sym} 880 650 0 0 {name=l113 sig_type=std_logic lab=bda}
+C {lab_pin.sym} 920 680 0 1 {name=l114 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 650 0 1 {name=l115 sig_type=std_logic lab=vss}
+T {mirror output} 940 630 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1150 650 0 0 {name=MBDA l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1170 620 0 1 {name=l116 sig_type=std_logic lab=bda}
+C {lab_pin.sym} 1130 650 0 0 {name=l117 sig_type=std_logic lab=bda}
+C {lab_pin.sym} 1170 680 0 1 {name=l118 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1170 650 0 1 {name=l119 sig_type=std_logic lab=vss}
+T {mirror diode} 1190 630 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 300 0 0 {name=MBTB l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 270 0 1 {name=l120 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1480 300 0 0 {name=l121 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1520 330 0 1 {name=l122 sig_type=std_logic lab=btb}
+C {lab_pin.sym} 1520 300 0 1 {name=l123 sig_type=std_logic lab=vdd}
+T {as MBTA} 1540 280 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 450 0 0 {name=MBIB l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 420 0 1 {name=l124 sig_type=std_logic lab=btb}
+C {lab_pin.sym} 1480 450 0 0 {name=l125 sig_type=std_logic lab=xb}
+C {lab_pin.sym} 1520 480 0 1 {name=l126 sig_type=std_logic lab=gbb}
+C {lab_pin.sym} 1520 450 0 1 {name=l127 sig_type=std_logic lab=btb}
+T {as MBIA} 1540 430 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1750 450 0 0 {name=MBRB l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1770 420 0 1 {name=l128 sig_type=std_logic lab=btb}
+C {lab_pin.sym} 1730 450 0 0 {name=l129 sig_type=std_logic lab=na}
+C {lab_pin.sym} 1770 480 0 1 {name=l130 sig_type=std_logic lab=bdb}
+C {lab_pin.sym} 1770 450 0 1 {name=l131 sig_type=std_logic lab=btb}
+T {as MBRA} 1790 430 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 650 0 0 {name=MBMB l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 620 0 1 {name=l132 sig_type=std_logic lab=gbb}
+C {lab_pin.sym} 1480 650 0 0 {name=l133 sig_type=std_logic lab=bdb}
+C {lab_pin.sym} 1520 680 0 1 {name=l134 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1520 650 0 1 {name=l135 sig_type=std_logic lab=vss}
+T {as MBMA} 1540 630 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 650 0 0 {name=MBDB l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1770 620 0 1 {name=l136 sig_type=std_logic lab=bdb}
+C {lab_pin.sym} 1730 650 0 0 {name=l137 sig_type=std_logic lab=bdb}
+C {lab_pin.sym} 1770 680 0 1 {name=l138 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1770 650 0 1 {name=l139 sig_type=std_logic lab=vss}
+T {as MBDA} 1790 630 0 0 0.25 0.25 {}
