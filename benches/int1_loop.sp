@@ -212,6 +212,7 @@ set lsp_n2 = $&lsp_n2
 meas tran lsn_n2 find v(lsn) at=41.99u
 set lsn_n2 = $&lsn_n2
 
+set good = 0
 set gain_db = 1000
 set pm_deg = 1000
 set cmfb_pm_deg = 1000
@@ -300,9 +301,24 @@ let loop = -1 / (1 - 1 / (2 * (iv * vi - vv * ii) + vv + ii))
 let loop_db = db(loop)
 let loop_ph = 180 / pi * cph(loop)
 * gain is the plateau below 10 kHz
+let dc_db = -1e31
 meas ac dc_db max loop_db from=1 to=10k
+if dc_db > -1e30
+  let good = $good + 1
+  set good = $&good
+end
+let f_unity = -1e31
 meas ac f_unity when loop_db=0 cross=last
+if f_unity > -1e30
+  let good = $good + 1
+  set good = $&good
+end
+let ph_unity = -1e31
 meas ac ph_unity find loop_ph when loop_db=0 cross=last
+if ph_unity > -1e30
+  let good = $good + 1
+  set good = $&good
+end
 let pm = 180 + ph_unity
 echo dm_z1: dc $&dc_db dB, unity $&f_unity Hz, margin $&pm deg
 if pm < $pm_deg
@@ -332,9 +348,24 @@ let loop = -1 / (1 - 1 / (2 * (iv * vi - vv * ii) + vv + ii))
 let loop_db = db(loop)
 let loop_ph = 180 / pi * cph(loop)
 * gain is the plateau below 10 kHz
+let dc_db = -1e31
 meas ac dc_db max loop_db from=1 to=10k
+if dc_db > -1e30
+  let good = $good + 1
+  set good = $&good
+end
+let f_unity = -1e31
 meas ac f_unity when loop_db=0 cross=last
+if f_unity > -1e30
+  let good = $good + 1
+  set good = $&good
+end
+let ph_unity = -1e31
 meas ac ph_unity find loop_ph when loop_db=0 cross=last
+if ph_unity > -1e30
+  let good = $good + 1
+  set good = $&good
+end
 let pm = 180 + ph_unity
 echo cm_z1: dc $&dc_db dB, unity $&f_unity Hz, margin $&pm deg
 if pm < $cmfb_pm_deg
@@ -415,9 +446,24 @@ let loop = -1 / (1 - 1 / (2 * (iv * vi - vv * ii) + vv + ii))
 let loop_db = db(loop)
 let loop_ph = 180 / pi * cph(loop)
 * gain is the plateau below 10 kHz
+let dc_db = -1e31
 meas ac dc_db max loop_db from=1 to=10k
+if dc_db > -1e30
+  let good = $good + 1
+  set good = $&good
+end
+let f_unity = -1e31
 meas ac f_unity when loop_db=0 cross=last
+if f_unity > -1e30
+  let good = $good + 1
+  set good = $&good
+end
+let ph_unity = -1e31
 meas ac ph_unity find loop_ph when loop_db=0 cross=last
+if ph_unity > -1e30
+  let good = $good + 1
+  set good = $&good
+end
 let pm = 180 + ph_unity
 echo dm_z2: dc $&dc_db dB, unity $&f_unity Hz, margin $&pm deg
 if dc_db < $gain_db
@@ -450,9 +496,24 @@ let loop = -1 / (1 - 1 / (2 * (iv * vi - vv * ii) + vv + ii))
 let loop_db = db(loop)
 let loop_ph = 180 / pi * cph(loop)
 * gain is the plateau below 10 kHz
+let dc_db = -1e31
 meas ac dc_db max loop_db from=1 to=10k
+if dc_db > -1e30
+  let good = $good + 1
+  set good = $&good
+end
+let f_unity = -1e31
 meas ac f_unity when loop_db=0 cross=last
+if f_unity > -1e30
+  let good = $good + 1
+  set good = $&good
+end
+let ph_unity = -1e31
 meas ac ph_unity find loop_ph when loop_db=0 cross=last
+if ph_unity > -1e30
+  let good = $good + 1
+  set good = $&good
+end
 let pm = 180 + ph_unity
 echo cm_z2: dc $&dc_db dB, unity $&f_unity Hz, margin $&pm deg
 if pm < $cmfb_pm_deg
@@ -533,9 +594,24 @@ let loop = -1 / (1 - 1 / (2 * (iv * vi - vv * ii) + vv + ii))
 let loop_db = db(loop)
 let loop_ph = 180 / pi * cph(loop)
 * gain is the plateau below 10 kHz
+let dc_db = -1e31
 meas ac dc_db max loop_db from=1 to=10k
+if dc_db > -1e30
+  let good = $good + 1
+  set good = $&good
+end
+let f_unity = -1e31
 meas ac f_unity when loop_db=0 cross=last
+if f_unity > -1e30
+  let good = $good + 1
+  set good = $&good
+end
+let ph_unity = -1e31
 meas ac ph_unity find loop_ph when loop_db=0 cross=last
+if ph_unity > -1e30
+  let good = $good + 1
+  set good = $&good
+end
 let pm = 180 + ph_unity
 echo dm_p2: dc $&dc_db dB, unity $&f_unity Hz, margin $&pm deg
 if dc_db < $gain_db
@@ -616,14 +692,41 @@ let loop = -1 / (1 - 1 / (2 * (iv * vi - vv * ii) + vv + ii))
 let loop_db = db(loop)
 let loop_ph = 180 / pi * cph(loop)
 * gain is the plateau below 10 kHz
+let dc_db = -1e31
 meas ac dc_db max loop_db from=1 to=10k
+if dc_db > -1e30
+  let good = $good + 1
+  set good = $&good
+end
+let f_unity = -1e31
 meas ac f_unity when loop_db=0 cross=last
+if f_unity > -1e30
+  let good = $good + 1
+  set good = $&good
+end
+let ph_unity = -1e31
 meas ac ph_unity find loop_ph when loop_db=0 cross=last
+if ph_unity > -1e30
+  let good = $good + 1
+  set good = $&good
+end
 let pm = 180 + ph_unity
 echo dm_n2: dc $&dc_db dB, unity $&f_unity Hz, margin $&pm deg
 if dc_db < $gain_db
   set gain_db = $&dc_db
 end
+
+* A measure that failed, or gave no number, leaves good short of its
+* count, and every figure is then printed as a failure.
+if $good < 18
+  set gain_db = -999
+  set pm_deg = -999
+  set cmfb_pm_deg = -999
+  set out_cm_err_mv = 999
+  set in_cm_err_mv = 999
+  set hold_err_mv = 999
+end
+echo measures done: $good of 18
 
 * figures
 echo gain_db = $gain_db

@@ -92,13 +92,18 @@ eight times the density).
 2.4 Loop gain too low
 ---------------------
 
-With 0.5 um cascodes the loop gain was 44 dB. The NMOS cascodes are now
-96u/3u and the PMOS cascodes 32u/2u, for 55 dB at tt. At ss_hot the low
-output at the -0.24 V preset leaves the NMOS sink and cascode about 0.34 V
-where they need more, and the loop gain there is 45.4 dB (51.9 dB at the 0 V
-preset). Wider sinks, shorter sinks and a lower cascode bias either made it
-worse or cost gain at tt. The row stays on the pending list. Gain boosting,
-a second stage or more output headroom is needed.
+With 0.5 um cascodes the loop gain was 44 dB. NMOS cascodes of 96u/3u and
+PMOS cascodes of 32u/2u gave 55 dB at tt but only 45.4 dB at ss_hot (51.9 dB
+at the 0 V preset). The NMOS side sets the output resistance (2.4 Mohm against
+34 Mohm on the PMOS side), and at 125 C the sink needs about 0.19 V and the
+cascode about 0.15 V, more than the low output at the -0.24 V preset
+(0.334 V at 1.08 V) leaves. The cascode then sits in triode with a gm/gds of
+about 6. Resizing the sinks (up to 176u/4u and 88u/8u), the cascodes and the
+cascode bias reached 46.7 dB at best. Each NMOS cascode is now regulated by
+its own boost amplifier, a PMOS pair referenced to the sink replica's drain,
+because an NMOS common-source booster would lift the fold node by its own
+Vgs, too far at ss_cold. The loop gain at ss_hot is 61.4 dB and the OTA draws
+58 uA with its boosters.
 
 2.5 Settling too slow at ss_hot
 -------------------------------
@@ -110,16 +115,29 @@ The tail is now 28 uA and the branches 8 uA, for 380 ns.
 ------------------------------------
 
 Cs1 samples the inputs at their 0.25 V common mode and its input-side plates
-return to vcmi = 0.21·vdd in p2, so the OTA input settles near
-2·vcmi - 0.25 V less the switches' charge injection. That is -29 to -36 mV at
-1.08 V and +31 mV at ff_cold. Shorting the input-side plates in p2 instead was
-tried and removes the common-mode restoration altogether (-38 mV), so it was
-reverted. A reference for the p2 plates at the input common mode, or vcmi
-closer to 0.25 V, is needed. The tail keeps 0.43 V or more of Vsd at every
-corner, so the shift costs no headroom, but the project's 20 mV rows are
-missed and stay on the pending list.
+returned to vcmi = 0.21·vdd in p2, so the OTA input settled near
+2·vcmi - 0.25 V less the switches' charge injection, which is -29 to -36 mV at
+1.08 V and +31 mV at ff_cold. Shorting the input-side plates in p2 removes the
+common-mode restoration altogether (-38 mV). The plates now return to vcmx,
+the mean of the four inputs through four 250 kohm rhigh arms with 3 pF of
+decoupling. The arms scale X and Y by the same 3.8%, so B is unchanged, at a
+cost of about 0.33 dB of kT/C noise. Arms of 1.5 Mohm slowed the common-mode
+recovery after reset to about 15 us, because vcmx is the only common-mode
+reference of the sum nodes in p2. A larger vcmx capacitor (12 and 24 pF) did
+not help.
 
-2.7 Loop bench errors
+2.7 Sum nodes dragged at reset release
+--------------------------------------
+
+With rst only shorting the sum nodes together, the output common mode, still
+settling when rst fell, dragged the sum nodes about 350 mV through Ci1, and
+int1_loop read -41 mV of input common-mode error at ss_hot. rst now ties each
+sum node to vcmi, which holds their common mode and still clears the
+differential charge on Ci1. A reset switch from the CMFB control node to vbn
+was also tried and dropped, because vbn is about 11 mV away from the control
+voltage that the OTA needs and the outputs sat at 0.14 V during reset.
+
+2.8 Loop bench errors
 ---------------------
 
 A Tian probe with the wrong orientation returns the inverse loop gain. The +
@@ -130,9 +148,12 @@ each alter now sets one parameter. Hold inductors of 1e12 H resonated with
 the node capacitances between 1 and 100 Hz, and 1e18 H is used. The steady
 state had not converged after five cycles (-96 mV input common mode at
 ss_hot), so the summing nodes and top plates start from vcmi and the presets
-are held for 10 to 16 cycles.
+are held for 10 to 16 cycles. With the new reset switches an .ic on the sum
+nodes stopped the first time step at ss_hot, so the benches give .nodeset
+hints instead. Under mismatch, 2 to 9 of 30 samples still stop at the first
+operating point, and int1_loop_gain_mismatch stays on the pending list.
 
-2.8 Noise deck
+2.9 Noise deck
 --------------
 
 ngspice's onoise_total is an rms value, not a power, and a ``save`` line
@@ -140,8 +161,8 @@ stops .noise from storing its data. The deck squares the total and has no
 save line. An E source with ``vol=`` broke the transient operating point and
 was replaced by two linear E sources.
 
-2.9 Subcell pins
-----------------
+2.10 Subcell pins
+-----------------
 
 xschem exited with code 10 because the subcell symbols had every pin inout
 against ipin and opin in the schematics. The symbol pin directions now match.

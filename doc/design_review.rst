@@ -29,9 +29,10 @@ from a second reading of the plan and the specification.
        vocm and the PMOS tail had -5 mV of headroom at ss_cold, which slowed
        settling to about 0.8 us.
      - blocker
-     - rst shorts the two outputs together and the two inputs together. In
-       p2 the Cs1 input-side plates go to vcmi and the Cs2 ones to vocm, which
-       returns the input common mode toward vcmi every cycle.
+     - rst shorts the two outputs together and ties each OTA1 input to vcmi.
+       In p2 the Cs1 input-side plates go to vcmx, the mean of the four
+       inputs, and the Cs2 ones to vocm, which returns the input common mode
+       to vcmi every cycle whatever the supply.
      - int1_settle starts from a real rst edge. int1_reset prints the input
        common-mode error and the tail Vsd 32 cycles after rst falls, held by
        the project rows int1_reset_cm and int1_reset_tail.
