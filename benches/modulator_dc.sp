@@ -7,7 +7,9 @@
 
 .param vcm = 0.25  high = 0.3  low = 0.1
 
-vdd  vdd 0 {vdd}
+* The supply ramps up in 100 ns, because with it up from the start the
+* latches and the floating sum nodes stop the operating point at ff_cold.
+vdd  vdd 0 pwl(0 0 100n {vdd})
 
 * CLK falls on whole microseconds, where BS is sampled
 vclk clk_s 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)

@@ -237,3 +237,26 @@ ss, 125 C crossing with bcs resistors, and the bias cell draws 26.7 uA at
 ss_hot against its 25 uA budget at typical. The integrator benches take their
 bias from a bench current source, so this spread is carried into the whole
 circuit only by modulator_dc.
+
+5. Whole modulator
+==================
+
+5.1 Simulation time
+-------------------
+
+A 20-cycle slice after a 4-cycle reset took 121 s at tt, so modulator_dc
+(584 cycles) takes about 50 minutes a corner. Loosening reltol to 1e-3 halved
+the iterations but moved the first integrator's steps by 5%, because charge is
+not conserved to that tolerance, so the benches keep reltol = 1e-4 and carry
+``minutes`` instead.
+
+5.2 No operating point at ff_cold
+---------------------------------
+
+modulator_dc stopped at its first time point at ff_cold (timestep too small),
+because the comparator latch and the floating sum nodes leave the operating
+point without a path to ground. More gmin and source steps did not help, and
+rshunt = 1e12 helped in a short run but not in the bench. The supply of
+modulator_dc now ramps up in 100 ns from 0 V, which needs no operating point
+of the running circuit. The bias starts within 1 us of the ramp at ff_cold,
+and vcmi and vocm settle within the 32 settling cycles.
