@@ -39,7 +39,12 @@ ryn yn_s yn 10k
 xdut vdd 0 xp xn yp yn clk rst bs aucratio
 cbs  bs 0 50f
 
-.tran 1u 585u
+* The sum nodes float in the gap and the time step ran down to nothing at
+* ss_cold and ss_hot. A 1e12 ohm shunt on every node (under 1 pA) and a 10 ns
+* step limit carry the run through.
+.option rshunt=1e12
+
+.tran 1u 585u 0 10n
 
 .control
 save v(bs)

@@ -255,8 +255,17 @@ not conserved to that tolerance, so the benches keep reltol = 1e-4 and carry
 
 modulator_dc stopped at its first time point at ff_cold (timestep too small),
 because the comparator latch and the floating sum nodes leave the operating
-point without a path to ground. More gmin and source steps did not help, and
-rshunt = 1e12 helped in a short run but not in the bench. The supply of
-modulator_dc now ramps up in 100 ns from 0 V, which needs no operating point
-of the running circuit. The bias starts within 1 us of the ramp at ff_cold,
-and vcmi and vocm settle within the 32 settling cycles.
+point without a path to ground. More gmin and source steps did not help. The
+supply of modulator_dc now ramps up in 100 ns from 0 V, which needs no
+operating point of the running circuit. The bias starts within 1 us of the
+ramp at ff_cold, and vcmi and vocm settle within the 32 settling cycles.
+
+5.3 Time step ran down mid-run
+------------------------------
+
+modulator_dc stopped with a time step of 1e-18 s at 111.5 us at ss_hot and at
+13 us at ss_cold (after the ramp). The sum nodes float in the gap between the
+phases, and the step control took steps of up to 1 us just before the fast
+internal edges. More Newton iterations a point (itl4 = 100) did not help. A
+1e12 ohm shunt on every node, or a 10 ns step limit, each carried the ss_cold
+run past the failure, and the deck now has both.

@@ -45,12 +45,55 @@ After a supply ramp, rst must stay high until the bias has started (30 us).
 
 ## 3. Results
 
-The table lists the figures of the locked rows measured so far. Every figure
-is from a schematic simulation with estimated wire loads, run by
-`signoff sim signoff/aucratio.toml BENCH --corner CORNER` unless the table says
-otherwise.
+The first table lists the locked rows on transistors. Figures are from
+`signoff run signoff/aucratio.toml` in a clean clone, on the schematic
+netlists with estimated wire loads, except where a note says otherwise.
 
-RESULTS_TABLE
+| Row                    | Figure                        | Limit     | tt      | ss_hot  | ss_cold  | ff_cold |
+|------------------------|-------------------------------|-----------|---------|---------|----------|---------|
+| int1_loop_gain         | int1_loop.gain_db             | >= 54 dB  | 71.4    | 61.4    | 74.3 (1) | 73.6    |
+| int1_settling          | int1_settle.t_ns              | <= 400 ns | 315.6   | 241.8   | 342.1    | 268.1   |
+| int1_dm_phase_margin   | int1_loop.pm_deg              | >= 60 deg | 80.6    | 84.6    | 83.9 (1) | 77.3    |
+| int1_cmfb_phase_margin | int1_loop.cmfb_pm_deg         | >= 45 deg | 81.0    | 84.0    | 83.8 (1) | 78.9    |
+| int2_dm_phase_margin   | int2_loop.pm_deg              | >= 60 deg | 82.4    | 84.3    | 84.3     | 80.7    |
+| int2_cmfb_phase_margin | int2_loop.cmfb_pm_deg         | >= 45 deg | 69.6    | 69.6    | 69.2     | 69.4    |
+| bias_startup           | bias_start.t_us               | <= 30 us  | 8.34    | 8.27    | 8.76     | 8.38    |
+| dc_gain_every_corner   | modulator_dc.diff             | 1 ± 0.005 | DC_TT   | DC_SSH  | DC_SSC   | DC_FFC  |
+| dc_code_typical        | modulator_tt.error            | ± 0.005 B | -0.00024 |        |          |         |
+| power                  | modulator_tt.power_uw         | <= 500 uW | 105.0   |         |          |         |
+
+(1) Read at a wrong periodic steady state of the loop bench at ss_cold (see
+signoff/pending), so these three figures do not stand yet.
+
+The mismatch rows use 30 fixed-seed samples.
+
+| Row                       | Corners         | Limit        | Worst sample                       |
+|---------------------------|-----------------|--------------|------------------------------------|
+| int1_offset               | tt              | ± 0.02 B     | -0.0055                            |
+| int1_settling_mismatch    | ss_hot, ss_cold | <= 400 ns    | 305.3 ns (ss_hot), 347.2 ns (ss_cold) |
+| int1_loop_gain_mismatch   | ss_hot, ss_cold | >= 54 dB     | not measured, some samples fail their operating point |
+
+The project's own rows hold the operating points and the comparator.
+
+| Row                    | Figure                              | Limit     | tt     | ss_hot | ss_cold | ff_cold |
+|------------------------|-------------------------------------|-----------|--------|--------|---------|---------|
+| int1_loop_opp_out_cm   | int1_loop.out_cm_err_mv             | ± 20 mV   | -7.4   | -10.0  | 215 (2) | 15.9    |
+| int1_loop_opp_in_cm    | int1_loop.in_cm_err_mv              | ± 20 mV   | -11.6  | -17.2  | 269 (2) | -13.8   |
+| int1_reset_cm          | int1_reset.in_cm_err_mv             | ± 20 mV   | -8.8   | -6.1   | -2.1    | -14.3   |
+| int1_reset_tail        | int1_reset.tail_vsd                 | >= 0.1 V  | 0.584  | 0.510  | 0.402   | 0.697   |
+| int1_sample_ratio      | int1_sample.ratio_error             | ± 0.005   | -0.00026 | -0.00060 | -0.00026 | -0.00024 |
+| int2_loop_opp_out_cm   | int2_loop.out_cm_err_mv             | ± 20 mV   | 11.4   | -2.7   | 13.1    | 16.1    |
+| int2_loop_opp_in_cm    | int2_loop.in_cm_err_mv              | ± 20 mV   | -5.9   | -4.0   | -3.4    | -7.7    |
+| comparator_margin      | comparator_decide.decide_margin_ns  | >= 0 ns   | 6.38   | 8.05   | 7.87    | 5.09    |
+| comparator_latch       | comparator_decide.latch_errors      | <= 0      | 0      | 0      | 0       | 0       |
+
+(2) Missed, on the pending list.
+
+Figures without a row, from the same run: the loop gain of integrator2 is
+48.5, 43.6, 50.9 and 51.7 dB (tt, ss_hot, ss_cold, ff_cold), and the bias
+cell gives ibias1 = 9.9, 11.4, 6.0 and 9.7 uA. The clock generator draws
+4.4 uW and the comparator 0.10 uW at tt. The behavioural model, the SNDR and
+the decimator are not built yet.
 
 ## 4. Using it
 
