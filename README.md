@@ -124,4 +124,13 @@ signoff/pending.
 
 ## 6. Simulation time
 
-TIMING_TEXT
+The whole circuit was timed on a slice of 4 reset cycles and 20 converting
+cycles before the long benches were written. The slice took 121 s at tt and
+201 s at ss_cold, the second while other simulations loaded the machine.
+ngspice spends most of its time evaluating the PSP models, about 5 s a clock
+cycle, so modulator_tt (292 cycles) takes about 26 minutes and modulator_dc
+(584 cycles) about an hour a corner. Both carry `minutes` in
+signoff/aucratio.toml. int1_loop takes 3 to 5 minutes a run, and its two
+mismatch rows make it the largest bench by CPU time.
+
+CI_TIME_TEXT
