@@ -264,7 +264,8 @@ ramp at ff_cold, and vcmi and vocm settle within the 32 settling cycles.
 ------------------------------
 
 modulator_dc stopped with a time step of 1e-18 s at 111.5 us at ss_hot and at
-13 us at ss_cold (after the ramp). The sum nodes float in the gap between the
+153.5 us at tt with the supply up from the start, and at 13 us at ss_cold
+after the ramp. The sum nodes float in the gap between the
 phases, and the step control took steps of up to 1 us just before the fast
 internal edges. More Newton iterations a point (itl4 = 100) did not help. A
 1e12 ohm shunt on every node, or a 10 ns step limit, each carried the ss_cold

@@ -59,8 +59,12 @@ netlists with estimated wire loads, except where a note says otherwise.
 | int2_cmfb_phase_margin | int2_loop.cmfb_pm_deg         | >= 45 deg | 69.6    | 69.6    | 69.2     | 69.4    |
 | bias_startup           | bias_start.t_us               | <= 30 us  | 8.34    | 8.27    | 8.76     | 8.38    |
 | dc_gain_every_corner   | modulator_dc.diff             | 1 ± 0.005 | DC_TT   | DC_SSH  | DC_SSC   | DC_FFC  |
-| dc_code_typical        | modulator_tt.error            | ± 0.005 B | -0.00024 |        |          |         |
-| power                  | modulator_tt.power_uw         | <= 500 uW | 105.0   |         |          |         |
+| dc_code_typical        | modulator_tt.error            | ± 0.005 B | -0.00012 |        |          |         |
+| power                  | modulator_tt.power_uw         | <= 500 uW | 105.9   |         |          |         |
+
+The modulator_dc figures are from `signoff sim signoff/aucratio.toml
+modulator_dc` on the final deck, which was changed after the CI run (see
+doc/design_notes.rst, section 5).
 
 (1) Read at a wrong periodic steady state of the loop bench at ss_cold (see
 signoff/pending), so these three figures do not stand yet.
@@ -133,4 +137,7 @@ cycle, so modulator_tt (292 cycles) takes about 26 minutes and modulator_dc
 signoff/aucratio.toml. int1_loop takes 3 to 5 minutes a run, and its two
 mismatch rows make it the largest bench by CPU time.
 
-CI_TIME_TEXT
+One whole CI run in a clean clone took 96 minutes on 8 cores. The
+whole-modulator benches started there only after the mismatch runs of
+int1_loop, so they are now listed first in the configuration. On a machine
+with 2 cores the same run would exceed two hours.
