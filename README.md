@@ -58,7 +58,7 @@ netlists with estimated wire loads, except where a note says otherwise.
 | int2_dm_phase_margin   | int2_loop.pm_deg              | >= 60 deg | 82.4    | 84.3    | 84.3     | 80.7    |
 | int2_cmfb_phase_margin | int2_loop.cmfb_pm_deg         | >= 45 deg | 69.6    | 69.6    | 69.2     | 69.4    |
 | bias_startup           | bias_start.t_us               | <= 30 us  | 8.34    | 8.27    | 8.76     | 8.38    |
-| dc_gain_every_corner   | modulator_dc.diff             | 1 ± 0.005 | DC_TT   | DC_SSH  | DC_SSC   | DC_FFC  |
+| dc_gain_every_corner   | modulator_dc.diff             | 1 ± 0.005 | 0.99988 | 1.00000 | 1.00061  | 0.99964 |
 | dc_code_typical        | modulator_tt.error            | ± 0.005 B | -0.00012 |        |          |         |
 | power                  | modulator_tt.power_uw         | <= 500 uW | 105.9   |         |          |         |
 
@@ -133,7 +133,7 @@ cycles before the long benches were written. The slice took 121 s at tt and
 201 s at ss_cold, the second while other simulations loaded the machine.
 ngspice spends most of its time evaluating the PSP models, about 5 s a clock
 cycle, so modulator_tt (292 cycles) takes about 26 minutes and modulator_dc
-(584 cycles) about an hour a corner. Both carry `minutes` in
+(584 cycles) about 70 minutes a corner. Both carry `minutes` in
 signoff/aucratio.toml. int1_loop takes 3 to 5 minutes a run, and its two
 mismatch rows make it the largest bench by CPU time.
 
