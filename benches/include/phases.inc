@@ -1,0 +1,15 @@
+* ----------------------------------------------------------------------------
+* phases.inc   two-phase clock for block benches
+* ----------------------------------------------------------------------------
+
+* CLK high samples (p1), CLK low integrates (p2), 1 MHz, 1 ns edges
+vp1   p1s   0 pulse(0 {vdd} 12n  1n 1n 488n 1u)
+vp1d  p1ds  0 pulse(0 {vdd} 14n  1n 1n 489n 1u)
+vp2   p2s   0 pulse(0 {vdd} 512n 1n 1n 488n 1u)
+vp2d  p2ds  0 pulse(0 {vdd} 512n 1n 1n 491n 1u)
+vcmp  cmps  0 pulse({vdd} 0 512n 1n 1n 491n 1u)
+rp1   p1s   p1   100
+rp1d  p1ds  p1d  100
+rp2   p2s   p2   100
+rp2d  p2ds  p2d  100
+rcmp  cmps  cmp  100
