@@ -1,259 +1,190 @@
-int1_noise   first integrator noise in both phases
+int1_noise   first integrator noise, chopped and unchopped
 * ----------------------------------------------------------------------------
-* int1_noise.sp   first integrator noise in both phases
-* ----------------------------------------------------------------------------
-
-vdd vdd 0 {vdd}
-
-* ----------------------------------------------------------------------------
-* Clock phases and references
+* int1_noise.sp   first integrator noise, chopped and unchopped
 * ----------------------------------------------------------------------------
 
-vp1   p1s   0 pulse(0 {vdd} 12n  1n 1n 488n 1u)
-vp1d  p1ds  0 pulse(0 {vdd} 14n  1n 1n 489n 1u)
-vp2   p2s   0 pulse(0 {vdd} 512n 1n 1n 488n 1u)
-vp2d  p2ds  0 pulse(0 {vdd} 512n 1n 1n 491n 1u)
-vrst  rsts  0 pulse({vdd} 0 4.506u 1n 1n 1 2)
-rp1   p1s   p1   100
-rp1d  p1ds  p1d  100
-rp2   p2s   p2   100
-rp2d  p2ds  p2d  100
-rrst  rsts  rst  100
+.include $ROOT/benches/include/int1_dut.inc
+.include $ROOT/benches/include/chopper.inc
+.include $ROOT/benches/include/int1_holds.inc
 
-* x1 is preset to 0 (cycles 4-19)
-vp1x  p1xs  0 pwl(0 0 0.014u 0 0.015u {vdd} 0.504u {vdd} 0.505u 0 1.014u 0
-+                1.015u {vdd} 1.504u {vdd} 1.505u 0 2.014u 0 2.015u {vdd} 2.504u {vdd}
-+                2.505u 0 3.014u 0 3.015u {vdd} 3.504u {vdd} 3.505u 0 4.014u 0
-+                4.015u {vdd} 4.504u {vdd} 4.505u 0 5.014u 0 5.015u {vdd} 5.504u {vdd}
-+                5.505u 0 6.014u 0 6.015u {vdd} 6.504u {vdd} 6.505u 0 7.014u 0
-+                7.015u {vdd} 7.504u {vdd} 7.505u 0 8.014u 0 8.015u {vdd} 8.504u {vdd}
-+                8.505u 0 9.014u 0 9.015u {vdd} 9.504u {vdd} 9.505u 0 10.014u 0
-+                10.015u {vdd} 10.504u {vdd} 10.505u 0 11.014u 0 11.015u {vdd} 11.504u {vdd}
-+                11.505u 0 12.014u 0 12.015u {vdd} 12.504u {vdd} 12.505u 0 13.014u 0
-+                13.015u {vdd} 13.504u {vdd} 13.505u 0 14.014u 0 14.015u {vdd} 14.504u {vdd}
-+                14.505u 0 15.014u 0 15.015u {vdd} 15.504u {vdd} 15.505u 0 16.014u 0
-+                16.015u {vdd} 16.504u {vdd} 16.505u 0 17.014u 0 17.015u {vdd} 17.504u {vdd}
-+                17.505u 0 18.014u 0 18.015u {vdd} 18.504u {vdd} 18.505u 0 19.014u 0
-+                19.015u {vdd} 19.504u {vdd} 19.505u 0 20.014u 0 20.015u {vdd} 20.504u {vdd}
-+                20.505u 0 21.014u 0 21.015u {vdd} 21.504u {vdd} 21.505u 0 22.014u 0
-+                22.015u {vdd} 22.504u {vdd} 22.505u 0 23.014u 0 23.015u {vdd} 23.504u {vdd}
-+                23.505u 0 24.014u 0 24.015u {vdd} 24.504u {vdd} 24.505u 0 25.014u 0
-+                25.015u {vdd} 25.504u {vdd} 25.505u 0 26.014u 0 26.015u {vdd} 26.504u {vdd}
-+                26.505u 0 27.014u 0 27.015u {vdd} 27.504u {vdd} 27.505u 0 28.014u 0
-+                28.015u {vdd} 28.504u {vdd} 28.505u 0 29.014u 0 29.015u {vdd} 29.504u {vdd}
-+                29.505u 0 34.014u 0 34.015u {vdd} 34.504u {vdd} 34.505u 0 35.014u 0
-+                35.015u {vdd} 35.504u {vdd} 35.505u 0 36.014u 0 36.015u {vdd} 36.504u {vdd}
-+                36.505u 0 37.014u 0 37.015u {vdd} 37.504u {vdd} 37.505u 0 38.014u 0
-+                38.015u {vdd} 38.504u {vdd} 38.505u 0 39.014u 0 39.015u {vdd} 39.504u {vdd}
-+                39.505u 0 40.014u 0 40.015u {vdd} 40.504u {vdd} 40.505u 0 41.014u 0
-+                41.015u {vdd} 41.504u {vdd} 41.505u 0)
-vp1y  p1ys  0 0
-rp1x  p1xs  p1x  100
-rp1y  p1ys  p1y  100
-
-* Start hints for the floating Cs1 plates and the outputs. An .ic or a .nodeset
-* on the sum nodes fights the rst switches to vcmi and stops the first time step.
-.nodeset v(xdut.tp)={0.21*vdd} v(xdut.tn)={0.21*vdd} v(op)={0.42*vdd} v(on)={0.42*vdd}
-+        v(fp)={0.42*vdd} v(fn)={0.42*vdd}
-
-vcmi  vcmis 0 {0.21*vdd}
-vocm  vocms 0 {0.42*vdd}
-rcmi  vcmis vcmi 100
-rocm  vocms vocm 100
-iref  ibias 0 10u
-
-* ----------------------------------------------------------------------------
-* Inputs, X = 0, Y = 0.3 V
-* ----------------------------------------------------------------------------
-
-vxp   xps   0 0.25 ac 1
-vxn   xns   0 0.25
-vyp   yps   0 0.40
-vyn   yns   0 0.10
-rxp   xps   xp   10k
-rxn   xns   xn   10k
-ryp   yps   yp   10k
-ryn   yns   yn   10k
-
-* ----------------------------------------------------------------------------
-* Integrator, probe sources left at zero, charge across Cs1
-* ----------------------------------------------------------------------------
-
-xdut vdd 0 xp xn yp yn p1 p1d p1x p1y p2 p2d rst vcmi vocm ibias op on fp fn integrator1
-
+* Tian probe, used here to read the feedback factor
 vprobep fp op dc 0 ac 0
 vproben fn on dc 0 ac 0
 iprobep 0  fp dc 0 ac 0
 iproben 0  fn dc 0 ac 0
 
+* charge across each Cs1, noiseless
 ecsp  csplus 0      xdut.ap xdut.tp 1
 ecsn  csdiff csplus xdut.tn xdut.an 1
 
-* integrator2 Cs2, 1 pF a side, sampling x1 in p1
-xs2ap op   p1d l2ap 0 sg13_lv_nmos w=2u l=0.5u
-xs2an on   p1d l2an 0 sg13_lv_nmos w=2u l=0.5u
-xc2p  l2tp l2ap cap_cmim w=25.8u l=25.8u
-xc2n  l2tn l2an cap_cmim w=25.8u l=25.8u
-xs2tp l2tp p1   vcmi 0 sg13_lv_nmos w=2u l=0.5u
-xs2tn l2tn p1   vcmi 0 sg13_lv_nmos w=2u l=0.5u
-xs2rp l2ap p2d  vocm 0 sg13_lv_nmos w=2u l=0.5u
-xs2rn l2an p2d  vocm 0 sg13_lv_nmos w=2u l=0.5u
-xs2vp l2tp p2   vcmi 0 sg13_lv_nmos w=2u l=0.5u
-xs2vn l2tn p2   vcmi 0 sg13_lv_nmos w=2u l=0.5u
-
-* ffsum Cf1, 0.25 pF a side, on x1 in p2
-xf1ap op   p2d lftp 0 sg13_lv_nmos w=1u l=0.5u
-xf1an on   p2d lftn 0 sg13_lv_nmos w=1u l=0.5u
-xf1rp lftp p1   vocm 0 sg13_lv_nmos w=1u l=0.5u
-xf1rn lftn p1   vocm 0 sg13_lv_nmos w=1u l=0.5u
-xcf1p lftp lsp  cap_cmim w=12.9u l=12.9u
-xcf1n lftn lsn  cap_cmim w=12.9u l=12.9u
-xf1sp lsp  p1   vcmi 0 sg13_lv_nmos w=1u l=0.5u
-xf1sn lsn  p1   vcmi 0 sg13_lv_nmos w=1u l=0.5u
-cf2p  lsp  vcmi 250f
-cf2n  lsn  vcmi 250f
+* every node gets a noiseless DC path for the first operating point
+.option rshunt=1e10
 
 * ----------------------------------------------------------------------------
-* Hold elements, open in the transient and at loop frequencies
+* Sequence
 * ----------------------------------------------------------------------------
 
-* Each held node gets 1e18 H to a source, which keeps the LC resonances
-* with the node capacitances well below 1 Hz. The series resistor is 1e15 ohm in
-* the transient and 1 ohm for the small-signal runs. The outputs are held too,
-* so a microvolt error on the held inputs can't rail the bias point.
+* rst falls after the p1 of cycle 1, and X = 0 is sampled every cycle
+vrst  rsts  0 pwl(0 {vdd} 1.506u {vdd} 1.507u 0)
+vp1x  p1xs  0 pulse({vdd} 0 504n 1n 1n 510n 1u)
+vp1y  p1ys  0 0
 
-lhold_sump xdut.sump  hl_sump 1e18
-rhold_sump hl_sump hs_sump 1e15
-vhold_sump hs_sump 0 dc 0
-lhold_sumn xdut.sumn  hl_sumn 1e18
-rhold_sumn hl_sumn hs_sumn 1e15
-vhold_sumn hs_sumn 0 dc 0
-lhold_cmc  xdut.cmc   hl_cmc  1e18
-rhold_cmc  hl_cmc  hs_cmc  1e15
-vhold_cmc  hs_cmc  0 dc 0
-lhold_op   op         hl_op   1e18
-rhold_op   hl_op   hs_op   1e15
-vhold_op   hs_op   0 dc 0
-lhold_on   on         hl_on   1e18
-rhold_on   hl_on   hs_on   1e15
-vhold_on   hs_on   0 dc 0
-lhold_lsp  lsp        hl_lsp  1e18
-rhold_lsp  hl_lsp  hs_lsp  1e15
-vhold_lsp  hs_lsp  0 dc 0
-lhold_lsn  lsn        hl_lsn  1e18
-rhold_lsn  hl_lsn  hs_lsn  1e15
-vhold_lsn  hs_lsn  0 dc 0
+vxp   xps   0 0.25 ac 1
+vxn   xns   0 0.25
+vyp   yps   0 0.25
+vyn   yns   0 0.25
 
-* ----------------------------------------------------------------------------
-* Noise in the two switch configurations
-* ----------------------------------------------------------------------------
-
-* ngspice has no periodic noise analysis. Each figure is an estimate from
-* .noise with the switches static. The p1 figure is the noise across Cs1
-* from 1 Hz to 1 GHz (onoise_total is rms, so it is squared). The p2 figure
-* is integrated from 2 kHz to 1 GHz, the band that the sampling folds, and
-* the part below 2 kHz is left to flicker_v2hz. KLU must stay off for .noise.
-
-* In the static p2 configuration the summing nodes float. Below about 100 Hz
-* the gate-current shot noise of the p2 switches (MS1, MS2) integrates on
-* them, and their leakage raises the OTA noise gain, so the 1 Hz figure is an
-* upper bound on the OTA flicker noise.
 .control
 
-* periodic steady state at x1 = 0
-tran 2n 20u 0 2n
-meas tran vdd_v  find v(vdd)  at=1u
-meas tran vcmi_v find v(vcmi) at=1u
-meas tran vocm_v find v(vocm) at=1u
+* ----------------------------------------------------------------------------
+* Periodic state at x1 = 0, then both static phases in the ch state
+* ----------------------------------------------------------------------------
+
+set held = ( xdut.sump xdut.sumn xdut.cmc op on xload2.inp xload2.inn xload2.ctrl x2p x2n sp sn xloadc.q )
+compose heldp1 values 1 1 1 1 1 1 1 1 1 1 0 0 1
+let closed = 0
+let k = 0
+save $held vdd fp fn
+tran 2n 5u 0 10n
+meas tran vdd_v find v(vdd) at=1u
 set vdd_v = $&vdd_v
-set vcmi_v = $&vcmi_v
-set vocm_v = $&vocm_v
+alter @vrst[pwl]   = [ 0 0 1 0 ]
+alter @vcmp[pulse] = [ 0 0 0 1n 1n 1 2 ]
+alter @vch[pulse]  = [ $vdd_v $vdd_v 0 1n 1n 1 2 ]
+alter @vchb[pulse] = [ 0 0 0 1n 1n 1 2 ]
 
-meas tran sump_z1 find v(xdut.sump) at=19.49u
-set sump_z1 = $&sump_z1
-meas tran sumn_z1 find v(xdut.sumn) at=19.49u
-set sumn_z1 = $&sumn_z1
-meas tran cmc_z1 find v(xdut.cmc) at=19.49u
-set cmc_z1 = $&cmc_z1
-meas tran op_z1 find v(op) at=19.49u
-set op_z1 = $&op_z1
-meas tran on_z1 find v(on) at=19.49u
-set on_z1 = $&on_z1
-meas tran lsp_z1 find v(lsp) at=19.49u
-set lsp_z1 = $&lsp_z1
-meas tran lsn_z1 find v(lsn) at=19.49u
-set lsn_z1 = $&lsn_z1
-meas tran sump_z2 find v(xdut.sump) at=19.99u
-set sump_z2 = $&sump_z2
-meas tran sumn_z2 find v(xdut.sumn) at=19.99u
-set sumn_z2 = $&sumn_z2
-meas tran cmc_z2 find v(xdut.cmc) at=19.99u
-set cmc_z2 = $&cmc_z2
-meas tran op_z2 find v(op) at=19.99u
-set op_z2 = $&op_z2
-meas tran on_z2 find v(on) at=19.99u
-set on_z2 = $&on_z2
-meas tran lsp_z2 find v(lsp) at=19.99u
-set lsp_z2 = $&lsp_z2
-meas tran lsn_z2 find v(lsn) at=19.99u
-set lsn_z2 = $&lsn_z2
+* p1, sampling: noise across Cs1
+alter @vp1[pulse]  = [ $vdd_v $vdd_v 0 1n 1n 1 2 ]
+alter @vp1d[pulse] = [ $vdd_v $vdd_v 0 1n 1n 1 2 ]
+alter @vp1x[pulse] = [ $vdd_v $vdd_v 0 1n 1n 1 2 ]
+alter @vp2[pulse]  = [ 0 0 0 1n 1n 1 2 ]
+alter @vp2d[pulse] = [ 0 0 0 1n 1n 1 2 ]
+let k = 0
+foreach node $held
+  meas tran snapshot find v($node) at=4.49u
+  let closed = heldp1[k]
+  let k = k + 1
+  set kk = $&k
+  alter v.xhold{$kk}.vhold dc = $&snapshot
+  if closed > 0
+    alter l.xhold{$kk}.lhold = 1e18
+    alter r.xhold{$kk}.rhold = 1
+  end
+end
+delete all
+noise v(csdiff) vxp dec 10 1 1g
+let sampled_v2 = onoise_total ^ 2
+set sampled_v2 = $&sampled_v2
 
-* static phases, no reset
-alter @vrst[pulse] = [ 0 0 0 1n 1n 1 2 ]
-alter @vp1y[pwl] = [ 0 0 1 0 ]
-foreach n sump sumn cmc op on lsp lsn
-  alter rhold_$n = 1
+* p2, integrating: output noise with each device's share
+setplot tran1
+alter @vp1[pulse]  = [ 0 0 0 1n 1n 1 2 ]
+alter @vp1d[pulse] = [ 0 0 0 1n 1n 1 2 ]
+alter @vp1x[pulse] = [ 0 0 0 1n 1n 1 2 ]
+alter @vp2[pulse]  = [ $vdd_v $vdd_v 0 1n 1n 1 2 ]
+alter @vp2d[pulse] = [ $vdd_v $vdd_v 0 1n 1n 1 2 ]
+let k = 0
+foreach node $held
+  meas tran snapshot find v($node) at=4.99u
+  let k = k + 1
+  set kk = $&k
+  alter v.xhold{$kk}.vhold dc = $&snapshot
+  alter l.xhold{$kk}.lhold = 1e18
+  alter r.xhold{$kk}.rhold = 1
+end
+noise v(csdiff) vxp dec 20 1 1g 1
+
+* feedback factor from the sum nodes' share of a probe step
+alter vprobep acmag=1
+alter vproben acmag=1
+alter vproben acphase=180
+ac dec 20 1 1g
+let beta = mag((v(xdut.sump) - v(xdut.sumn)) / (v(fp) - v(fn)))
+meas ac beta_low find beta at=1k
+set beta_low = $&beta_low
+alter vprobep acmag=0
+alter vproben acmag=0
+alter vproben acphase=0
+
+* ----------------------------------------------------------------------------
+* Input-referred noise and its in-band totals
+* ----------------------------------------------------------------------------
+
+* What a sample leaves behind is the charge across Cs1 when its switches
+* open, so the noise across Cs1 is referred one for one to X or Y in both
+* phases. In p2 the sum nodes follow OTA1's input noise, and its share of
+* the noise across Cs1 is OTA1's input-referred noise.
+*
+* The static phase leaves the sum nodes floating, so below a few kHz the
+* gate-current noise of every device on them integrates as 1/f^2, which the
+* switched circuit clears each cycle. OTA1's flicker noise is therefore read
+* at 10 kHz (point 80) as each device's flicker part and carried down to
+* 15 Hz as 1/f, and the white floor is read at 316 kHz (point 110). The input
+* pair and the sinks are chopped, so their flicker moves to fs/2 and the
+* chopped total keeps only the other devices' flicker.
+* noise1 and noise2 hold the p1 run, noise3 and noise4 the p2 run.
+setplot noise3
+let white = onoise_spectrum[110] ^ 2
+let flicker_all = 0
+let flicker_kept = 0
+set pmos = ( xmpr xmpt xmp1 xmp2 xmpc1 xmpc2 xmps1 xmps2 xmpa xmpb xmpct xmpcb xmbta xmbia xmbra xmbtb xmbib xmbrb )
+set nmos = ( xmn1 xmn2 xmnc1 xmnc2 xmnac xmna xmnb xmncb xmbma xmbda xmbmb xmbdb )
+foreach device $pmos
+  let part = onoise_n.xdut.xota.{$device}.nsg13_lv_pmos_flicker[80] ^ 2 * 1e4
+  let flicker_all = flicker_all + part
+  if $device ne xmp1
+    if $device ne xmp2
+      let flicker_kept = flicker_kept + part
+    end
+  end
+end
+foreach device $nmos
+  let part = onoise_n.xdut.xota.{$device}.nsg13_lv_nmos_flicker[80] ^ 2 * 1e4
+  let flicker_all = flicker_all + part
+  if $device ne xmn1
+    if $device ne xmn2
+      let flicker_kept = flicker_kept + part
+    end
+  end
 end
 
-* p1 configuration, noise sampled across Cs1
-alter @vp1[pulse] = [ $vdd_v $vdd_v 0 1n 1n 1 2 ]
-alter @vp1d[pulse] = [ $vdd_v $vdd_v 0 1n 1n 1 2 ]
-alter @vp1x[pwl] = [ 0 $vdd_v 1 $vdd_v ]
-alter @vp2[pulse] = [ 0 0 0 1n 1n 1 2 ]
-alter @vp2d[pulse] = [ 0 0 0 1n 1n 1 2 ]
-alter vhold_sump dc = $sump_z1
-alter vhold_sumn dc = $sumn_z1
-alter vhold_cmc dc = $cmc_z1
-alter vhold_op dc = $op_z1
-alter vhold_on dc = $on_z1
-alter vhold_lsp dc = $lsp_z1
-alter vhold_lsn dc = $lsn_z1
-noise v(csdiff) vxp dec 20 1 1g
-
-* p2 configuration, output noise referred to X through Cs1/Ci1 = 0.4
-alter @vp1[pulse] = [ 0 0 0 1n 1n 1 2 ]
-alter @vp1d[pulse] = [ 0 0 0 1n 1n 1 2 ]
-alter @vp1x[pwl] = [ 0 0 1 0 ]
-alter @vp2[pulse] = [ $vdd_v $vdd_v 0 1n 1n 1 2 ]
-alter @vp2d[pulse] = [ $vdd_v $vdd_v 0 1n 1n 1 2 ]
-alter vhold_sump dc = $sump_z2
-alter vhold_sumn dc = $sumn_z2
-alter vhold_cmc dc = $cmc_z2
-alter vhold_op dc = $op_z2
-alter vhold_on dc = $on_z2
-alter vhold_lsp dc = $lsp_z2
-alter vhold_lsn dc = $lsn_z2
-noise v(op, on) vxp dec 20 1 1g
-
-* folded band and flicker
-setplot noise3
-let psd = onoise_spectrum ^ 2
+* noise across Cs1 above 2 kHz, which the end of p2 samples
 let freq = real(frequency)
-let points = length(freq)
+let total = onoise_spectrum ^ 2
 let wideband = 0
+let points = length(freq)
 let k = 0
 while k < points - 1
   if freq[k] >= 2e3
-    let wideband = wideband + (psd[k] + psd[k + 1]) / 2 * (freq[k + 1] - freq[k])
+    let wideband = wideband + (total[k] + total[k + 1]) / 2 * (freq[k + 1] - freq[k])
   end
   let k = k + 1
 end
 
-* figures
-let noise_p1_v2 = noise2.onoise_total ^ 2
-let noise_p2_v2 = wideband / 0.16
-let flicker_v2hz = psd[0] / 0.16
-print noise_p1_v2 noise_p2_v2 flicker_v2hz
+* In band from 15 Hz (one bin of a 2^16-point record) to 1.953 kHz. The
+* sampled noise of both phases is white over fs/2, so 1/256 of it lies in
+* band, and X - Y carries four times the power of one channel.
+let decades = log(1953 / 15)
+let sampled_v2 = $sampled_v2
+let sampled_band = 4 * (sampled_v2 + wideband) / 256
+let ota_unchopped = 4 * (white * 1938 + flicker_all * decades)
+let ota_chopped = 4 * (white * 1938 + flicker_kept * decades)
+let noise_gain = 1 / $beta_low
+let flicker_1hz_v = sqrt(flicker_all)
+let white_v = sqrt(white)
+let inband_unchopped_v2 = sampled_band + ota_unchopped
+let inband_chopped_v2 = sampled_band + ota_chopped
+let sndr_unchopped_db = 10 * log10(0.02 / inband_unchopped_v2)
+let sndr_chopped_db = 10 * log10(0.02 / inband_chopped_v2)
+
+echo Left out: the gate charge that the input chopper swaps between the sum
+echo nodes (about 0.6 kT/Cs1 a cycle), the chopped flicker folded back from
+echo fs/2, the gate-current noise on the sum nodes, and the flicker of the
+echo bias cell and the later stages. .noise sees each phase as a static
+echo circuit, and ngspice has no periodic noise analysis.
+print noise_gain flicker_1hz_v white_v sampled_v2 wideband sampled_band
+print ota_unchopped ota_chopped inband_unchopped_v2 inband_chopped_v2
+print sndr_unchopped_db sndr_chopped_db
 .endc
 
 .end

@@ -1,96 +1,77 @@
-int1_settle   first integrator settling from a reset edge
+int1_settle   first integrator settling, both chopper states
 * ----------------------------------------------------------------------------
-* int1_settle.sp   first integrator settling after reset
-* ----------------------------------------------------------------------------
-
-vdd vdd 0 {vdd}
-
-* ----------------------------------------------------------------------------
-* Clock phases and references
+* int1_settle.sp   first integrator settling, both chopper states
 * ----------------------------------------------------------------------------
 
-vp1   p1s   0 pulse(0 {vdd} 12n  1n 1n 488n 1u)
-vp1d  p1ds  0 pulse(0 {vdd} 14n  1n 1n 489n 1u)
-vp2   p2s   0 pulse(0 {vdd} 512n 1n 1n 488n 1u)
-vp2d  p2ds  0 pulse(0 {vdd} 512n 1n 1n 491n 1u)
-rp1   p1s   p1   100
-rp1d  p1ds  p1d  100
-rp2   p2s   p2   100
-rp2d  p2ds  p2d  100
+.include $ROOT/benches/include/int1_dut.inc
+.include $ROOT/benches/include/int1_wired.inc
+.include $ROOT/benches/include/chopper.inc
 
-* p1y in cycles 4 and 5 takes x1 to -0.24 V, p1x in cycle 6 steps it by +0.12 V
-vp1x  p1xs  0 pwl(0 0 6.014u 0 6.015u {vdd} 6.504u {vdd} 6.505u 0)
-vp1y  p1ys  0 pwl(0 0 4.014u 0 4.015u {vdd} 4.504u {vdd} 4.505u 0
-+                 5.014u 0 5.015u {vdd} 5.504u {vdd} 5.505u 0)
-rp1x  p1xs  p1x  100
-rp1y  p1ys  p1y  100
-
-vrst  rsts  0 pwl(0 {vdd} 4.506u {vdd} 4.507u 0)
-rrst  rsts  rst  100
-
-vcmi  vcmis 0 {0.21*vdd}
-vocm  vocms 0 {0.42*vdd}
-rcmi  vcmis vcmi 100
-rocm  vocms vocm 100
-iref  ibias 0 10u
+* The switches are open at the first operating point, so every node gets
+* 1e10 ohm to ground (40 pA at 0.4 V) to give it a DC path. Without it the
+* operating point fails and the bias cell and references start from a wrong
+* state.
+.option rshunt=1e10
 
 * ----------------------------------------------------------------------------
-* Inputs, X = Y = 0.3 V at 0.25 V common mode
+* Sequence
 * ----------------------------------------------------------------------------
 
-vxp   xps   0 0.40
-vxn   xns   0 0.10
-vyp   yps   0 0.40
-vyn   yns   0 0.10
-rxp   xps   xp   10k
-rxn   xns   xn   10k
-ryp   yps   yp   10k
-ryn   yns   yn   10k
+* rst falls after the p1 of cycle 2. Cycles 2 and 3 sample -Y to preset x1
+* to -0.24 V. The measured steps sample X = 0.3 V in cycle 4 (ch) and in
+* cycle 7 (chb); cycles 5 and 6 bring x1 to +0.124 V, so the second step
+* ends at the +0.24 V edge of the swing. The preset inputs lie slightly
+* beyond 0.3 V because each cycle moves x1 by 0.385 of the input.
+.param ypre = 0.3115  xpre = 0.331  xstep = 0.3
+
+vrst  rsts  0 pwl(0 {vdd} 2.506u {vdd} 2.507u 0)
+vp1y  p1ys  0 pwl(0 0 2.014u 0 2.015u {vdd} 3.504u {vdd} 3.505u 0)
+vp1x  p1xs  0 pwl(0 {vdd} 0.504u {vdd} 0.505u 0 4.014u 0 4.015u {vdd} 7.504u {vdd} 7.505u 0)
+
+vxp   xps   0 pwl(0 {0.25 + xstep/2} 4.6u {0.25 + xstep/2} 4.601u {0.25 + xpre/2} 6.6u {0.25 + xpre/2} 6.601u {0.25 + xstep/2})
+vxn   xns   0 pwl(0 {0.25 - xstep/2} 4.6u {0.25 - xstep/2} 4.601u {0.25 - xpre/2} 6.6u {0.25 - xpre/2} 6.601u {0.25 - xstep/2})
+vyp   yps   0 pwl(0 {0.25 + ypre/2} 3.6u {0.25 + ypre/2} 3.601u 0.25)
+vyn   yns   0 pwl(0 {0.25 - ypre/2} 3.6u {0.25 - ypre/2} 3.601u 0.25)
 
 * ----------------------------------------------------------------------------
-* Integrator and its next stage
-* ----------------------------------------------------------------------------
-
-xdut vdd 0 xp xn yp yn p1 p1d p1x p1y p2 p2d rst vcmi vocm ibias op on op on integrator1
-
-* integrator2 Cs2, 1 pF a side, sampling x1 in p1
-xs2ap op   p1d l2ap 0 sg13_lv_nmos w=2u l=0.5u
-xs2an on   p1d l2an 0 sg13_lv_nmos w=2u l=0.5u
-xc2p  l2tp l2ap cap_cmim w=25.8u l=25.8u
-xc2n  l2tn l2an cap_cmim w=25.8u l=25.8u
-xs2tp l2tp p1   vcmi 0 sg13_lv_nmos w=2u l=0.5u
-xs2tn l2tn p1   vcmi 0 sg13_lv_nmos w=2u l=0.5u
-xs2rp l2ap p2d  vocm 0 sg13_lv_nmos w=2u l=0.5u
-xs2rn l2an p2d  vocm 0 sg13_lv_nmos w=2u l=0.5u
-xs2vp l2tp p2   vcmi 0 sg13_lv_nmos w=2u l=0.5u
-xs2vn l2tn p2   vcmi 0 sg13_lv_nmos w=2u l=0.5u
-
-* ffsum Cf1, 0.25 pF a side, on x1 in p2
-xf1ap op   p2d lftp 0 sg13_lv_nmos w=1u l=0.5u
-xf1an on   p2d lftn 0 sg13_lv_nmos w=1u l=0.5u
-xf1rp lftp p1   vocm 0 sg13_lv_nmos w=1u l=0.5u
-xf1rn lftn p1   vocm 0 sg13_lv_nmos w=1u l=0.5u
-xcf1p lftp lsp  cap_cmim w=12.9u l=12.9u
-xcf1n lftn lsn  cap_cmim w=12.9u l=12.9u
-xf1sp lsp  p1   vcmi 0 sg13_lv_nmos w=1u l=0.5u
-xf1sn lsn  p1   vcmi 0 sg13_lv_nmos w=1u l=0.5u
-cf2p  lsp  vcmi 250f
-cf2n  lsn  vcmi 250f
-
-* ----------------------------------------------------------------------------
-* Settling of the step in the cycle-6 integrating phase
+* Settling to 0.1% of the full-scale step
 * ----------------------------------------------------------------------------
 
 .control
-tran 0.5n 7.01u 0 0.5n
+save v(op) v(on)
+tran 1n 8u 0 2n
 let x1 = v(op) - v(on)
-meas tran x1_start find x1 at=6.510u
-meas tran x1_final find x1 at=7.000u
-let tolerance = 0.001 * 0.12
-let distance = abs(x1 - x1_final) - tolerance
-meas tran t_last when distance=0 cross=last from=6.512u to=7.000u
-let t_ns = (t_last - 6.512e-6) * 1e9
-print x1_start x1_final t_ns
+
+meas tran x1_preset find x1 at=4.000u
+meas tran x1_mid    find x1 at=6.999u
+
+set steps = ( 4 7 )
+let t_ns = 0
+let good = 0
+foreach k $steps
+  let start = $k * 1u + 0.512u
+  let stop  = $k * 1u + 0.999u
+  meas tran x1_before find x1 at=$&start
+  meas tran x1_after  find x1 at=$&stop
+  let tolerance = 0.001 * abs(x1_after - x1_before)
+  let distance  = abs(x1 - x1_after) - tolerance
+  let t_last = 0
+  meas tran t_last when distance=0 cross=last from=$&start to=$&stop
+  let t_step = (t_last - start) * 1e9
+  echo step in cycle $k: x1 $&x1_before to $&x1_after V, settled in $&t_step ns
+  if t_last > start
+    let good = good + 1
+  end
+  if t_step > t_ns
+    let t_ns = t_step
+  end
+end
+
+* a missing crossing fails the figure
+if good < 2
+  let t_ns = 9999
+end
+print x1_preset x1_mid x1_after t_ns
 .endc
 
 .end

@@ -19,6 +19,8 @@ C {ipin.sym} -1200 -580 0 0 {name=p9 lab=p1x}
 C {ipin.sym} -1200 -540 0 0 {name=p10 lab=p1y}
 C {ipin.sym} -1200 -500 0 0 {name=p11 lab=p2}
 C {ipin.sym} -1200 -460 0 0 {name=p12 lab=p2d}
+C {ipin.sym} -1300 -460 0 0 {name=p21 lab=ch}
+C {ipin.sym} -1300 -420 0 0 {name=p22 lab=chb}
 C {ipin.sym} -1200 -420 0 0 {name=p13 lab=rst}
 C {ipin.sym} -1200 -380 0 0 {name=p14 lab=vcmi}
 C {ipin.sym} -1200 -340 0 0 {name=p15 lab=vocm}
@@ -137,6 +139,8 @@ C {lab_pin.sym} -100 -200 0 0 {name=l62 sig_type=std_logic lab=on}
 C {lab_pin.sym} -100 -180 0 0 {name=l63 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} -100 -160 0 0 {name=l64 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -100 -140 0 0 {name=l65 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} -100 -120 0 0 {name=l200 sig_type=std_logic lab=ch}
+C {lab_pin.sym} -100 -100 0 0 {name=l201 sig_type=std_logic lab=chb}
 C {integrator1_cmfb.sym} 500 -300 0 0 {name=xcmfb}
 C {lab_pin.sym} 400 -300 0 0 {name=l66 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 400 -280 0 0 {name=l67 sig_type=std_logic lab=fp}

@@ -8,10 +8,10 @@ V {}
 S {}
 E {}
 L 4 -80 -10 80 -10 {}
-L 4 -80 410 80 410 {}
-L 4 -80 -10 -80 410 {}
-L 4 80 -10 80 410 {}
-T {@symname} -70 415 0 0 0.3 0.3 {}
+L 4 -80 430 80 430 {}
+L 4 -80 -10 -80 430 {}
+L 4 80 -10 80 430 {}
+T {@symname} -70 435 0 0 0.3 0.3 {}
 T {@name} -70 -30 0 0 0.3 0.3 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
 L 4 -100 0 -80 0 {}
@@ -49,27 +49,33 @@ T {p2} -75 194 0 0 0.2 0.2 {}
 B 5 -102.5 217.5 -97.5 222.5 {name=p2d dir=in}
 L 4 -100 220 -80 220 {}
 T {p2d} -75 214 0 0 0.2 0.2 {}
-B 5 -102.5 237.5 -97.5 242.5 {name=rst dir=in}
+B 5 -102.5 237.5 -97.5 242.5 {name=ch dir=in}
 L 4 -100 240 -80 240 {}
-T {rst} -75 234 0 0 0.2 0.2 {}
-B 5 -102.5 257.5 -97.5 262.5 {name=vcmi dir=in}
+T {ch} -75 234 0 0 0.2 0.2 {}
+B 5 -102.5 257.5 -97.5 262.5 {name=chb dir=in}
 L 4 -100 260 -80 260 {}
-T {vcmi} -75 254 0 0 0.2 0.2 {}
-B 5 -102.5 277.5 -97.5 282.5 {name=vocm dir=in}
+T {chb} -75 254 0 0 0.2 0.2 {}
+B 5 -102.5 277.5 -97.5 282.5 {name=rst dir=in}
 L 4 -100 280 -80 280 {}
-T {vocm} -75 274 0 0 0.2 0.2 {}
-B 5 -102.5 297.5 -97.5 302.5 {name=ibias dir=inout}
+T {rst} -75 274 0 0 0.2 0.2 {}
+B 5 -102.5 297.5 -97.5 302.5 {name=vcmi dir=in}
 L 4 -100 300 -80 300 {}
-T {ibias} -75 294 0 0 0.2 0.2 {}
-B 5 -102.5 317.5 -97.5 322.5 {name=op dir=out}
+T {vcmi} -75 294 0 0 0.2 0.2 {}
+B 5 -102.5 317.5 -97.5 322.5 {name=vocm dir=in}
 L 4 -100 320 -80 320 {}
-T {op} -75 314 0 0 0.2 0.2 {}
-B 5 -102.5 337.5 -97.5 342.5 {name=on dir=out}
+T {vocm} -75 314 0 0 0.2 0.2 {}
+B 5 -102.5 337.5 -97.5 342.5 {name=ibias dir=inout}
 L 4 -100 340 -80 340 {}
-T {on} -75 334 0 0 0.2 0.2 {}
-B 5 -102.5 357.5 -97.5 362.5 {name=fp dir=inout}
+T {ibias} -75 334 0 0 0.2 0.2 {}
+B 5 -102.5 357.5 -97.5 362.5 {name=op dir=out}
 L 4 -100 360 -80 360 {}
-T {fp} -75 354 0 0 0.2 0.2 {}
-B 5 -102.5 377.5 -97.5 382.5 {name=fn dir=inout}
+T {op} -75 354 0 0 0.2 0.2 {}
+B 5 -102.5 377.5 -97.5 382.5 {name=on dir=out}
 L 4 -100 380 -80 380 {}
-T {fn} -75 374 0 0 0.2 0.2 {}
+T {on} -75 374 0 0 0.2 0.2 {}
+B 5 -102.5 397.5 -97.5 402.5 {name=fp dir=inout}
+L 4 -100 400 -80 400 {}
+T {fp} -75 394 0 0 0.2 0.2 {}
+B 5 -102.5 417.5 -97.5 422.5 {name=fn dir=inout}
+L 4 -100 420 -80 420 {}
+T {fn} -75 414 0 0 0.2 0.2 {}

@@ -16,29 +16,31 @@ C {opin.sym} -900 -600 0 0 {name=p6 lab=on}
 C {ipin.sym} -900 -560 0 0 {name=p7 lab=cmc}
 C {iopin.sym} -900 -520 0 0 {name=p8 lab=ibias}
 C {opin.sym} -900 -480 0 0 {name=p9 lab=vbn}
-T {PMOS sources are 1 uA units (4u/2u) of the ibias diode, 2u/2u gives 0.5 uA} -900 -380 0 0 0.3 0.3 {}
+C {ipin.sym} -900 -440 0 0 {name=p10 lab=ch}
+C {ipin.sym} -900 -400 0 0 {name=p11 lab=chb}
+T {ibias1 of 10 uA at tt makes each 4u/2u unit 1.7 uA (6.0 to 11.4 uA over the corners)} -900 -380 0 0 0.3 0.3 {}
 T {sg13_lv junction areas come from w and ng (ad, as, pd, ps left at 0)} -900 -340 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -600 -600 0 0 {name=MPR l=2u w=4u ng=1 m=10 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 -600 0 0 {name=MPR l=2u w=4u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -580 -570 0 1 {name=l1 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -620 -600 0 0 {name=l2 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -580 -630 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -580 -600 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {ibias diode, 10 uA} -540 -620 0 0 0.25 0.25 {}
+T {ibias diode, six units so that ss_cold still settles} -540 -620 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 -600 0 0 {name=MPT l=2u w=4u ng=1 m=28 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 -570 0 1 {name=l5 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -320 -600 0 0 {name=l6 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -280 -630 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -280 -600 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {tail 28 uA} -240 -620 0 0 0.25 0.25 {}
+T {tail 47 uA} -240 -620 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 -350 0 0 {name=MP1 l=1.5u w=140u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 -320 0 1 {name=l9 sig_type=std_logic lab=xa}
-C {lab_pin.sym} -420 -350 0 0 {name=l10 sig_type=std_logic lab=inn}
+C {lab_pin.sym} -420 -350 0 0 {name=l10 sig_type=std_logic lab=ga}
 C {lab_pin.sym} -380 -380 0 1 {name=l11 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -380 -350 0 1 {name=l12 sig_type=std_logic lab=tail}
 T {input pair, 210 um^2 (flicker), gm 235 uS at ss_hot} -340 -370 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 -350 0 0 {name=MP2 l=1.5u w=140u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 -320 0 1 {name=l13 sig_type=std_logic lab=xb}
-C {lab_pin.sym} -120 -350 0 0 {name=l14 sig_type=std_logic lab=inp}
+C {lab_pin.sym} -120 -350 0 0 {name=l14 sig_type=std_logic lab=gb}
 C {lab_pin.sym} -80 -380 0 1 {name=l15 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -80 -350 0 1 {name=l16 sig_type=std_logic lab=tail}
 T {matched half of MP1} -40 -370 0 0 0.25 0.25 {}
@@ -57,13 +59,13 @@ T {matched half of MN1} -40 80 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MNC1 l=1u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l25 sig_type=std_logic lab=op}
 C {lab_pin.sym} 180 0 0 0 {name=l26 sig_type=std_logic lab=gba}
-C {lab_pin.sym} 220 30 0 1 {name=l27 sig_type=std_logic lab=xa}
+C {lab_pin.sym} 220 30 0 1 {name=l27 sig_type=std_logic lab=sa}
 C {lab_pin.sym} 220 0 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {boosted cascode, small gate for a fast boost loop} 260 -20 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MNC2 l=1u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 1 {name=l29 sig_type=std_logic lab=on}
 C {lab_pin.sym} 480 0 0 0 {name=l30 sig_type=std_logic lab=gbb}
-C {lab_pin.sym} 520 30 0 1 {name=l31 sig_type=std_logic lab=xb}
+C {lab_pin.sym} 520 30 0 1 {name=l31 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 520 0 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {matched half of MNC1} 560 -20 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -250 0 0 {name=MPC1 l=2u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -83,7 +85,7 @@ C {lab_pin.sym} 220 -470 0 1 {name=l41 sig_type=std_logic lab=ya}
 C {lab_pin.sym} 180 -500 0 0 {name=l42 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 220 -530 0 1 {name=l43 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 -500 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {output source, 8 uA} 260 -520 0 0 0.25 0.25 {}
+T {output source, 13 uA} 260 -520 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -500 0 0 {name=MPS2 l=2u w=4u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -470 0 1 {name=l45 sig_type=std_logic lab=yb}
 C {lab_pin.sym} 480 -500 0 0 {name=l46 sig_type=std_logic lab=ibias}
@@ -96,7 +98,7 @@ C {lab_pin.sym} 920 -570 0 1 {name=l49 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 880 -600 0 0 {name=l50 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 920 -630 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 -600 0 1 {name=l52 sig_type=std_logic lab=vdd}
-T {2 uA} 960 -620 0 0 0.25 0.25 {}
+T {3.3 uA} 960 -620 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -300 0 0 {name=MNAC l=3u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -330 0 1 {name=l53 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 880 -300 0 0 {name=l54 sig_type=std_logic lab=vcn}
@@ -114,7 +116,7 @@ C {lab_pin.sym} 1220 -570 0 1 {name=l61 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1180 -600 0 0 {name=l62 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1220 -630 0 1 {name=l63 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 -600 0 1 {name=l64 sig_type=std_logic lab=vdd}
-T {1 uA} 1260 -620 0 0 0.25 0.25 {}
+T {1.7 uA} 1260 -620 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -300 0 0 {name=MNB l=6u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -330 0 1 {name=l65 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1180 -300 0 0 {name=l66 sig_type=std_logic lab=vcn}
@@ -138,7 +140,7 @@ C {lab_pin.sym} 1520 -330 0 1 {name=l77 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 1480 -300 0 0 {name=l78 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1520 -270 0 1 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 -300 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {about 1 uA} 1560 -320 0 0 0.25 0.25 {}
+T {about 1.7 uA} 1560 -320 0 0 0.25 0.25 {}
 T {cascode gain boost, one amplifier a side} 900 100 0 0 0.3 0.3 {}
 T {Each amplifier holds its fold node at na, the drain of the sink replica, so the low
 output keeps the cascode out of triode. The pair is PMOS because na sits near 0.2 V.} 900 140 0 0 0.2 0.2 {}
@@ -147,13 +149,13 @@ C {lab_pin.sym} 920 270 0 1 {name=l100 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 300 0 0 {name=l101 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 920 330 0 1 {name=l102 sig_type=std_logic lab=bta}
 C {lab_pin.sym} 920 300 0 1 {name=l103 sig_type=std_logic lab=vdd}
-T {tail 0.5 uA} 940 280 0 0 0.25 0.25 {}
+T {tail 0.8 uA} 940 280 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 450 0 0 {name=MBIA l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 420 0 1 {name=l104 sig_type=std_logic lab=bta}
-C {lab_pin.sym} 880 450 0 0 {name=l105 sig_type=std_logic lab=xa}
+C {lab_pin.sym} 880 450 0 0 {name=l105 sig_type=std_logic lab=sa}
 C {lab_pin.sym} 920 480 0 1 {name=l106 sig_type=std_logic lab=gba}
 C {lab_pin.sym} 920 450 0 1 {name=l107 sig_type=std_logic lab=bta}
-T {input, inverting to the gate} 940 430 0 0 0.25 0.25 {}
+T {senses its own cascode source, behind the chopper} 940 430 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1150 450 0 0 {name=MBRA l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1170 420 0 1 {name=l108 sig_type=std_logic lab=bta}
 C {lab_pin.sym} 1130 450 0 0 {name=l109 sig_type=std_logic lab=na}
@@ -180,7 +182,7 @@ C {lab_pin.sym} 1520 300 0 1 {name=l123 sig_type=std_logic lab=vdd}
 T {as MBTA} 1540 280 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 450 0 0 {name=MBIB l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 420 0 1 {name=l124 sig_type=std_logic lab=btb}
-C {lab_pin.sym} 1480 450 0 0 {name=l125 sig_type=std_logic lab=xb}
+C {lab_pin.sym} 1480 450 0 0 {name=l125 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 1520 480 0 1 {name=l126 sig_type=std_logic lab=gbb}
 C {lab_pin.sym} 1520 450 0 1 {name=l127 sig_type=std_logic lab=btb}
 T {as MBIA} 1540 430 0 0 0.25 0.25 {}
@@ -202,3 +204,52 @@ C {lab_pin.sym} 1730 650 0 0 {name=l137 sig_type=std_logic lab=bdb}
 C {lab_pin.sym} 1770 680 0 1 {name=l138 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1770 650 0 1 {name=l139 sig_type=std_logic lab=vss}
 T {as MBDA} 1790 630 0 0 0.25 0.25 {}
+T {chopper at fs/2, ch and chb never overlap} -900 300 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -900 400 0 0 {name=MCI1 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -880 370 0 1 {name=l200 sig_type=std_logic lab=inn}
+C {lab_pin.sym} -920 400 0 0 {name=l201 sig_type=std_logic lab=ch}
+C {lab_pin.sym} -880 430 0 1 {name=l202 sig_type=std_logic lab=ga}
+C {lab_pin.sym} -880 400 0 1 {name=l203 sig_type=std_logic lab=vss}
+T {input chopper, W/L 38 puts the pole with 1.7 pF far above crossover} -860 380 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 400 0 0 {name=MCI2 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -580 370 0 1 {name=l204 sig_type=std_logic lab=inp}
+C {lab_pin.sym} -620 400 0 0 {name=l205 sig_type=std_logic lab=ch}
+C {lab_pin.sym} -580 430 0 1 {name=l206 sig_type=std_logic lab=gb}
+C {lab_pin.sym} -580 400 0 1 {name=l207 sig_type=std_logic lab=vss}
+T {as MCI1} -560 380 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 400 0 0 {name=MCI3 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 370 0 1 {name=l208 sig_type=std_logic lab=inn}
+C {lab_pin.sym} -320 400 0 0 {name=l209 sig_type=std_logic lab=chb}
+C {lab_pin.sym} -280 430 0 1 {name=l210 sig_type=std_logic lab=gb}
+C {lab_pin.sym} -280 400 0 1 {name=l211 sig_type=std_logic lab=vss}
+T {as MCI1} -260 380 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MCI4 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 370 0 1 {name=l212 sig_type=std_logic lab=inp}
+C {lab_pin.sym} -20 400 0 0 {name=l213 sig_type=std_logic lab=chb}
+C {lab_pin.sym} 20 430 0 1 {name=l214 sig_type=std_logic lab=ga}
+C {lab_pin.sym} 20 400 0 1 {name=l215 sig_type=std_logic lab=vss}
+T {as MCI1} 40 380 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -900 600 0 0 {name=MCO1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -880 570 0 1 {name=l216 sig_type=std_logic lab=xa}
+C {lab_pin.sym} -920 600 0 0 {name=l217 sig_type=std_logic lab=ch}
+C {lab_pin.sym} -880 630 0 1 {name=l218 sig_type=std_logic lab=sa}
+C {lab_pin.sym} -880 600 0 1 {name=l219 sig_type=std_logic lab=vss}
+T {output chopper, W/L 62 drops under 5 mV at the full sink current} -860 580 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 600 0 0 {name=MCO2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -580 570 0 1 {name=l220 sig_type=std_logic lab=xb}
+C {lab_pin.sym} -620 600 0 0 {name=l221 sig_type=std_logic lab=ch}
+C {lab_pin.sym} -580 630 0 1 {name=l222 sig_type=std_logic lab=sb}
+C {lab_pin.sym} -580 600 0 1 {name=l223 sig_type=std_logic lab=vss}
+T {as MCO1} -560 580 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 600 0 0 {name=MCO3 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 570 0 1 {name=l224 sig_type=std_logic lab=xa}
+C {lab_pin.sym} -320 600 0 0 {name=l225 sig_type=std_logic lab=chb}
+C {lab_pin.sym} -280 630 0 1 {name=l226 sig_type=std_logic lab=sb}
+C {lab_pin.sym} -280 600 0 1 {name=l227 sig_type=std_logic lab=vss}
+T {as MCO1} -260 580 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MCO4 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=l228 sig_type=std_logic lab=xb}
+C {lab_pin.sym} -20 600 0 0 {name=l229 sig_type=std_logic lab=chb}
+C {lab_pin.sym} 20 630 0 1 {name=l230 sig_type=std_logic lab=sa}
+C {lab_pin.sym} 20 600 0 1 {name=l231 sig_type=std_logic lab=vss}
+T {as MCO1} 40 580 0 0 0.25 0.25 {}

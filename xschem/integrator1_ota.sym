@@ -8,10 +8,10 @@ V {}
 S {}
 E {}
 L 4 -80 -10 80 -10 {}
-L 4 -80 190 80 190 {}
-L 4 -80 -10 -80 190 {}
-L 4 80 -10 80 190 {}
-T {@symname} -70 195 0 0 0.3 0.3 {}
+L 4 -80 230 80 230 {}
+L 4 -80 -10 -80 230 {}
+L 4 80 -10 80 230 {}
+T {@symname} -70 235 0 0 0.3 0.3 {}
 T {@name} -70 -30 0 0 0.3 0.3 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
 L 4 -100 0 -80 0 {}
@@ -40,3 +40,9 @@ T {ibias} -75 134 0 0 0.2 0.2 {}
 B 5 -102.5 157.5 -97.5 162.5 {name=vbn dir=out}
 L 4 -100 160 -80 160 {}
 T {vbn} -75 154 0 0 0.2 0.2 {}
+B 5 -102.5 177.5 -97.5 182.5 {name=ch dir=in}
+L 4 -100 180 -80 180 {}
+T {ch} -75 174 0 0 0.2 0.2 {}
+B 5 -102.5 197.5 -97.5 202.5 {name=chb dir=in}
+L 4 -100 200 -80 200 {}
+T {chb} -75 194 0 0 0.2 0.2 {}

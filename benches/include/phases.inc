@@ -2,9 +2,11 @@
 * phases.inc   two-phase clock for block benches
 * ----------------------------------------------------------------------------
 
-* CLK high samples (p1), CLK low integrates (p2), 1 MHz, 1 ns edges
-vp1   p1s   0 pulse(0 {vdd} 12n  1n 1n 488n 1u)
-vp1d  p1ds  0 pulse(0 {vdd} 14n  1n 1n 489n 1u)
+* CLK high samples (p1), CLK low integrates (p2), 1 MHz, 1 ns edges. p1 and
+* p1d are high from t = 0, so that the operating point finds the sampling
+* capacitors and the CMFB capacitors connected, as at the start of a cycle.
+vp1   p1s   0 pulse({vdd} 0 501n 1n 1n 509n 1u)
+vp1d  p1ds  0 pulse({vdd} 0 504n 1n 1n 509n 1u)
 vp2   p2s   0 pulse(0 {vdd} 512n 1n 1n 488n 1u)
 vp2d  p2ds  0 pulse(0 {vdd} 512n 1n 1n 491n 1u)
 vcmp  cmps  0 pulse({vdd} 0 512n 1n 1n 491n 1u)
