@@ -15,9 +15,9 @@ vdd vdd 0 {vdd}
 vrst  rsts  0 pulse({vdd} 0 2.506u 1n 1n 1 2)
 rrst  rsts  rst  100
 
-* ibias1 goes into a copy of OTA1's bias diode (ten 4u/2u units), so that the
+* ibias1 goes into a copy of OTA1's bias diode (six 4u/2u units), so that the
 * bias cell works into the load it has on the chip.
-xdiode1 ibias1 ibias1 vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=10
+xdiode1 ibias1 ibias1 vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=6
 
 * ----------------------------------------------------------------------------
 * x1 from integrator1, stepping x2 to +0.24 V, -0.24 V and back to 0

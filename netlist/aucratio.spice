@@ -23,11 +23,11 @@ xmn2  y   mid vss vss sg13_lv_nmos w=4u   l=0.13u ng=2 m=1
 * bias and references
 xbias  vdd vss ibias1 ibias2 vcmi vocm bias
 
-* phases
-xclk   vdd vss clk d db p1 p1d p1x p1y p2 p2d cmp clkgen
+* phases, and the chopper phases of OTA1
+xclk   vdd vss clk rst d db p1 p1d p1x p1y p2 p2d cmp ch chb clkgen
 
 * loop filter, OTA outputs wired to their feedback nodes
-xint1  vdd vss xp xn yp yn p1 p1d p1x p1y p2 p2d rst vcmi vocm ibias1 x1p x1n x1p x1n integrator1
+xint1  vdd vss xp xn yp yn p1 p1d p1x p1y p2 p2d ch chb rst vcmi vocm ibias1 x1p x1n x1p x1n integrator1
 xint2  vdd vss x1p x1n p1 p1d p2 p2d rst vcmi vocm ibias2 x2p x2n x2p x2n integrator2
 xsum   vss x1p x1n x2p x2n p1 p2d vcmi vocm sp sn ffsum
 
@@ -44,6 +44,8 @@ cw_p1y  p1y  vss 40f
 cw_p2   p2   vss 60f
 cw_p2d  p2d  vss 60f
 cw_cmp  cmp  vss 20f
+cw_ch   ch   vss 40f
+cw_chb  chb  vss 40f
 cw_d    d    vss 20f
 cw_db   db   vss 10f
 cw_x1p  x1p  vss 20f
