@@ -5,20 +5,23 @@ V {}
 S {}
 E {}
 T {------------------------------------------------------------
-clkgen.sch   non-overlapping two-phase clock generator
+clkgen.sch   non-overlapping two-phase clock and chopper phases
 ------------------------------------------------------------} -420 -220 0 0 0.3 0.3 {}
 C {iopin.sym} -360 -40 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -360 -10 0 0 {name=p2 lab=vss}
 C {ipin.sym} -360 20 0 0 {name=p3 lab=clk}
-C {ipin.sym} -360 50 0 0 {name=p4 lab=d}
-C {ipin.sym} -360 80 0 0 {name=p5 lab=db}
-C {opin.sym} -360 110 0 0 {name=p6 lab=p1}
-C {opin.sym} -360 140 0 0 {name=p7 lab=p1d}
-C {opin.sym} -360 170 0 0 {name=p8 lab=p1x}
-C {opin.sym} -360 200 0 0 {name=p9 lab=p1y}
-C {opin.sym} -360 230 0 0 {name=p10 lab=p2}
-C {opin.sym} -360 260 0 0 {name=p11 lab=p2d}
-C {opin.sym} -360 290 0 0 {name=p12 lab=cmp}
+C {ipin.sym} -360 50 0 0 {name=p4 lab=rst}
+C {ipin.sym} -360 80 0 0 {name=p5 lab=d}
+C {ipin.sym} -360 110 0 0 {name=p6 lab=db}
+C {opin.sym} -360 140 0 0 {name=p7 lab=p1}
+C {opin.sym} -360 170 0 0 {name=p8 lab=p1d}
+C {opin.sym} -360 200 0 0 {name=p9 lab=p1x}
+C {opin.sym} -360 230 0 0 {name=p10 lab=p1y}
+C {opin.sym} -360 260 0 0 {name=p11 lab=p2}
+C {opin.sym} -360 290 0 0 {name=p12 lab=p2d}
+C {opin.sym} -360 320 0 0 {name=p13 lab=cmp}
+C {opin.sym} -360 350 0 0 {name=p14 lab=ch}
+C {opin.sym} -360 380 0 0 {name=p15 lab=chb}
 T {clock input} 240 20 0 0 0.35 0.35 {}
 C {clkgen_inv.sym} 300 120 0 0 {name=x1}
 C {lab_pin.sym} 400 60 0 1 {name=l1 lab=vdd}
@@ -255,14 +258,99 @@ C {sg13g2_pr/rppd.sym} 720 2980 0 0 {name=R4 w=0.5e-6 l=96u model=rppd body=vss 
 C {lab_pin.sym} 720 2950 0 1 {name=l149 lab=h2}
 C {lab_pin.sym} 720 3010 0 1 {name=l150 lab=g2}
 T {50 kohm gap RC} 760 3020 0 0 0.18 0.18 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1140 2980 0 0 {name=C4 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1140 2980 0 0 {name=C4 model=cap_cmim w=9.87e-6 l=9.87e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1140 2950 0 1 {name=l151 lab=g2}
 C {lab_pin.sym} 1140 3010 0 1 {name=l152 lab=vss}
-T {150 fF, as C1} 1180 3020 0 0 0.18 0.18 {layer=8}
+T {as C1 less the gate of x17, so the gap keeps its length} 1180 3020 0 0 0.18 0.18 {layer=8}
 C {clkgen_inv.sym} 1560 2980 0 0 {name=x16}
 C {lab_pin.sym} 1660 2920 0 1 {name=l153 lab=vdd}
 C {lab_pin.sym} 1660 2940 0 1 {name=l154 lab=vss}
 C {lab_pin.sym} 1460 2920 0 0 {name=l155 lab=g2}
 C {lab_pin.sym} 1660 2960 0 1 {name=l156 lab=f2}
 T {logic load only} 1600 3060 0 0 0.18 0.18 {layer=8}
+T {chopper phases at fs/2} 240 3140 0 0 0.35 0.35 {}
+C {clkgen_nor3.sym} 300 3240 0 0 {name=x17}
+C {lab_pin.sym} 400 3180 0 1 {name=l157 lab=vdd}
+C {lab_pin.sym} 400 3200 0 1 {name=l158 lab=vss}
+C {lab_pin.sym} 200 3180 0 0 {name=l159 lab=p2d}
+C {lab_pin.sym} 200 3200 0 0 {name=l160 lab=g2}
+C {lab_pin.sym} 200 3220 0 0 {name=l161 lab=rst}
+C {lab_pin.sym} 400 3220 0 1 {name=l162 lab=gap}
+T {high from the p2d fall to the p1 edge, never in rst} 340 3340 0 0 0.18 0.18 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 3240 0 0 {name=M10n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 3210 0 1 {name=l163 lab=togb}
+C {lab_pin.sym} 700 3240 0 0 {name=l164 lab=p2}
+C {lab_pin.sym} 740 3270 0 1 {name=l165 lab=lastb}
+C {lab_pin.sym} 740 3240 0 1 {name=l166 lab=vss}
+T {sample switch, minimum size} 760 3280 0 0 0.18 0.18 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 3240 0 0 {name=M10p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1160 3270 0 1 {name=l167 lab=togb}
+C {lab_pin.sym} 1120 3240 0 0 {name=l168 lab=a2b}
+C {lab_pin.sym} 1160 3210 0 1 {name=l169 lab=lastb}
+C {lab_pin.sym} 1160 3240 0 1 {name=l170 lab=vdd}
+T {as M10n, full levels at ss_cold} 1180 3280 0 0 0.18 0.18 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 3240 0 0 {name=M11n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 3210 0 1 {name=l171 lab=tog}
+C {lab_pin.sym} 1540 3240 0 0 {name=l172 lab=p2}
+C {lab_pin.sym} 1580 3270 0 1 {name=l173 lab=last}
+C {lab_pin.sym} 1580 3240 0 1 {name=l174 lab=vss}
+T {as M10n} 1600 3280 0 0 0.18 0.18 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 3500 0 0 {name=M11p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 3530 0 1 {name=l175 lab=tog}
+C {lab_pin.sym} 280 3500 0 0 {name=l176 lab=a2b}
+C {lab_pin.sym} 320 3470 0 1 {name=l177 lab=last}
+C {lab_pin.sym} 320 3500 0 1 {name=l178 lab=vdd}
+T {as M10p} 340 3540 0 0 0.18 0.18 {layer=8}
+T {The state is sampled in p2 and written in the gap. The two never overlap, so the loop cannot race, and last and lastb only hold charge for the 10 ns up to the write.} 240 3620 0 0 0.18 0.18 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 3500 0 0 {name=M12a l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 3470 0 1 {name=l179 lab=tog}
+C {lab_pin.sym} 700 3500 0 0 {name=l180 lab=gap}
+C {lab_pin.sym} 740 3530 0 1 {name=l181 lab=wa}
+C {lab_pin.sym} 740 3500 0 1 {name=l182 lab=vss}
+T {write, twice the latch p-side} 760 3540 0 0 0.18 0.18 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 3500 0 0 {name=M12b l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1160 3470 0 1 {name=l183 lab=wa}
+C {lab_pin.sym} 1120 3500 0 0 {name=l184 lab=last}
+C {lab_pin.sym} 1160 3530 0 1 {name=l185 lab=vss}
+C {lab_pin.sym} 1160 3500 0 1 {name=l186 lab=vss}
+T {as M12a} 1180 3540 0 0 0.18 0.18 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 3500 0 0 {name=M13a l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 3470 0 1 {name=l187 lab=togb}
+C {lab_pin.sym} 1540 3500 0 0 {name=l188 lab=gap}
+C {lab_pin.sym} 1580 3530 0 1 {name=l189 lab=wb}
+C {lab_pin.sym} 1580 3500 0 1 {name=l190 lab=vss}
+T {as M12a} 1600 3540 0 0 0.18 0.18 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3760 0 0 {name=M13b l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 3730 0 1 {name=l191 lab=wb}
+C {lab_pin.sym} 280 3760 0 0 {name=l192 lab=lastb}
+C {lab_pin.sym} 320 3790 0 1 {name=l193 lab=vss}
+C {lab_pin.sym} 320 3760 0 1 {name=l194 lab=vss}
+T {as M12a} 340 3800 0 0 0.18 0.18 {layer=8}
+C {clkgen_nor2.sym} 720 3760 0 0 {name=x18}
+C {lab_pin.sym} 820 3700 0 1 {name=l195 lab=vdd}
+C {lab_pin.sym} 820 3720 0 1 {name=l196 lab=vss}
+C {lab_pin.sym} 620 3700 0 0 {name=l197 lab=tog}
+C {lab_pin.sym} 620 3720 0 0 {name=l198 lab=rst}
+C {lab_pin.sym} 820 3740 0 1 {name=l199 lab=togb}
+T {rst sets tog and so ch} 760 3840 0 0 0.18 0.18 {layer=8}
+C {clkgen_inv.sym} 1140 3760 0 0 {name=x19}
+C {lab_pin.sym} 1240 3700 0 1 {name=l200 lab=vdd}
+C {lab_pin.sym} 1240 3720 0 1 {name=l201 lab=vss}
+C {lab_pin.sym} 1040 3700 0 0 {name=l202 lab=togb}
+C {lab_pin.sym} 1240 3740 0 1 {name=l203 lab=tog}
+T {static state, written over} 1180 3840 0 0 0.18 0.18 {layer=8}
+C {clkgen_nor2.sym} 300 4020 0 0 {name=x20}
+C {lab_pin.sym} 400 3960 0 1 {name=l204 lab=vdd}
+C {lab_pin.sym} 400 3980 0 1 {name=l205 lab=vss}
+C {lab_pin.sym} 200 3960 0 0 {name=l206 lab=togb}
+C {lab_pin.sym} 200 3980 0 0 {name=l207 lab=gap}
+C {lab_pin.sym} 400 4000 0 1 {name=l208 lab=ch}
+T {80 fF of chopper gates} 340 4100 0 0 0.18 0.18 {layer=8}
+C {clkgen_nor2.sym} 720 4020 0 0 {name=x21}
+C {lab_pin.sym} 820 3960 0 1 {name=l209 lab=vdd}
+C {lab_pin.sym} 820 3980 0 1 {name=l210 lab=vss}
+C {lab_pin.sym} 620 3960 0 0 {name=l211 lab=tog}
+C {lab_pin.sym} 620 3980 0 0 {name=l212 lab=gap}
+C {lab_pin.sym} 820 4000 0 1 {name=l213 lab=chb}
+T {as x20} 760 4100 0 0 0.18 0.18 {layer=8}
 T {as, ad, ps and pd are left at 0, so the kit model derives them from w and ng} -420 -120 0 0 0.2 0.2 {layer=8}

@@ -10,7 +10,7 @@ E {}
 T {------------------------------------------------------------
 clkgen.sym   non-overlapping two-phase clock generator
 ------------------------------------------------------------} -80 -170 0 0 0.15 0.15 {}
-P 4 5 -80 -80 80 -80 80 120 -80 120 -80 -80 {}
+P 4 5 -80 -80 80 -80 80 160 -80 160 -80 -80 {}
 B 5 97.5 -62.5 102.5 -57.5 {name=vdd dir=inout}
 L 4 100 -60 80 -60 {}
 T {vdd} 75 -66 0 1 0.15 0.15 {}
@@ -20,12 +20,15 @@ T {vss} 75 -46 0 1 0.15 0.15 {}
 B 5 -102.5 -62.5 -97.5 -57.5 {name=clk dir=in}
 L 4 -100 -60 -80 -60 {}
 T {clk} -75 -66 0 0 0.15 0.15 {}
-B 5 -102.5 -42.5 -97.5 -37.5 {name=d dir=in}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=rst dir=in}
 L 4 -100 -40 -80 -40 {}
-T {d} -75 -46 0 0 0.15 0.15 {}
-B 5 -102.5 -22.5 -97.5 -17.5 {name=db dir=in}
+T {rst} -75 -46 0 0 0.15 0.15 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=d dir=in}
 L 4 -100 -20 -80 -20 {}
-T {db} -75 -26 0 0 0.15 0.15 {}
+T {d} -75 -26 0 0 0.15 0.15 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=db dir=in}
+L 4 -100 0 -80 0 {}
+T {db} -75 -6 0 0 0.15 0.15 {}
 B 5 97.5 -22.5 102.5 -17.5 {name=p1 dir=out}
 L 4 100 -20 80 -20 {}
 T {p1} 75 -26 0 1 0.15 0.15 {}
@@ -47,5 +50,11 @@ T {p2d} 75 74 0 1 0.15 0.15 {}
 B 5 97.5 97.5 102.5 102.5 {name=cmp dir=out}
 L 4 100 100 80 100 {}
 T {cmp} 75 94 0 1 0.15 0.15 {}
+B 5 97.5 117.5 102.5 122.5 {name=ch dir=out}
+L 4 100 120 80 120 {}
+T {ch} 75 114 0 1 0.15 0.15 {}
+B 5 97.5 137.5 102.5 142.5 {name=chb dir=out}
+L 4 100 140 80 140 {}
+T {chb} 75 134 0 1 0.15 0.15 {}
 T {@symname} -70 -105 0 0 0.2 0.2 {}
-T {@name} -70 125 0 0 0.2 0.2 {}
+T {@name} -70 165 0 0 0.2 0.2 {}
