@@ -40,13 +40,13 @@ xint2 vdd 0 x1p x1n p1 p1d p2 p2d rst vcmi vocm in2 x2p x2n x2p x2n integrator2
 
 .control
 save i(vm1) i(vm2) v(vcmi) v(vocm) v(vdd) vdd#branch
-tran 20n 45u 0 20n
+tran 20n 35u
 
-meas tran i1 avg i(vm1) from=40u to=45u
-meas tran i2 avg i(vm2) from=40u to=45u
-meas tran vcmi_avg avg v(vcmi) from=40u to=45u
-meas tran vocm_avg avg v(vocm) from=40u to=45u
-meas tran vdd_avg avg v(vdd) from=40u to=45u
+meas tran i1 avg i(vm1) from=32u to=35u
+meas tran i2 avg i(vm2) from=32u to=35u
+meas tran vcmi_avg avg v(vcmi) from=32u to=35u
+meas tran vocm_avg avg v(vocm) from=32u to=35u
+meas tran vdd_avg avg v(vdd) from=32u to=35u
 
 * ibias1 mirrors the reference current, so its 90% crossing stands for it.
 * A missing crossing fails the figure.

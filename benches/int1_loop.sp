@@ -174,7 +174,7 @@ foreach config $names
       alter l.xhold{$kk}.lhold = 1e18
       alter r.xhold{$kk}.rhold = 1
     else
-      alter l.xhold{$kk}.lhold = 1e6
+      alter l.xhold{$kk}.lhold = 1e9
       alter r.xhold{$kk}.rhold = 1e12
     end
   end

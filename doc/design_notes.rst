@@ -270,3 +270,69 @@ phases, and the step control took steps of up to 1 us just before the fast
 internal edges. More Newton iterations a point (itl4 = 100) did not help. A
 1e12 ohm shunt on every node, or a 10 ns step limit, each carried the ss_cold
 run past the failure, and the deck now has both.
+
+6. Chip's own bias and the chopper
+==================================
+
+6.1 Settling too slow on the bias cell
+--------------------------------------
+
+With ibias1 from the bias cell (6.0 uA at ss_cold) the first integrator
+settled in 475 ns at ss_cold, against 342 ns on the old 10 uA bench source.
+The waveform showed a clean exponential tail, and the boost amplifiers ran on
+0.3 uA there, so their doublet set the tail. Six reference units (1.67 times
+every current) gave 343 ns at ss_cold, but the loop gain at ss_hot fell to
+46 dB at the ±0.24 V presets, because the sink and cascode then need more than
+the 0.327 V that the low output leaves at 1.08 V. Raising only the booster
+tails gave 332 ns (three units), 369 ns (four) and 397 ns (eight) at ss_cold,
+with 353 ns at ss_hot. The OTA now has eight reference units (1.25 times the
+first cut's currents) and four-unit booster tails (2.5 uA each at tt), which
+gave 325 ns at ss_cold, 316 ns at ss_hot and 59.6 dB of loop gain at ss_hot.
+
+6.2 Operating point of the block benches
+----------------------------------------
+
+With the switches open at t = 0, the first operating point failed at every
+corner and ngspice fell back to a transient one, which started the bias
+cell, vcmi and vocm from a wrong state. A 1e10 ohm shunt on every node gives
+each a DC path (rshunt adds no noise in .noise). The switched-capacitor CMFB
+control nodes then settled near ground and started both OTAs at a rail, and
+the output common mode dragged the sum nodes by up to 340 mV after reset.
+For the operating point alone, a bench current now sets each control node so
+that its output common mode is near vocm, and p1 and p1d start high, so the
+sampling and CMFB capacitors are connected at t = 0.
+
+6.3 Hold elements stopped the transient
+---------------------------------------
+
+The hold of a charge-held node is an inductor and a resistor to a source.
+With 1e18 H in the transient the first time step failed, with 1 H and
+1e15 ohm the step collapsed at the hold's inner node, and with 1 H or 1e6 H
+and 1e12 ohm it collapsed at ff_cold and at ss_cold. With 1e12 H the CMFB
+control node jumped by 1 V at t = 0 at tt and OTA1 railed. The holds are now
+1e9 H and 1e12 ohm in the transient and become 1e18 H and 1 ohm for the
+static runs.
+
+6.4 Loop bench read a failed operating point
+--------------------------------------------
+
+The first cut's int1_loop printed the hold error through 1 ohm, which cannot
+fail, and at ss_cold its static operating point sat 310 mV from the held
+state. The bench now prints the DC current of every closed hold and the
+largest step of the unheld inner nodes (tail, cascode sources, gates, boost
+outputs, Cs1 plates) against the periodic state, with rows on both. The sum
+nodes of ffsum are driven to vcmi in p1, so they are held in p2 only, and
+the comparator latch is held because it is bistable in reset.
+
+6.5 Noise referral
+------------------
+
+A static phase leaves the sum nodes floating, so below a few kHz the
+gate-current noise of every device on them integrates as 1/f^2. At 1 Hz and
+tt the gate noise of one p2 switch reached the output at about 30 times the
+amplitude of OTA1's own flicker noise, so the old deck's 1 Hz figure was an
+upper bound only. int1_noise now reads each
+device's flicker at 10 kHz and carries it down as 1/f, and refers the noise
+across Cs1 one for one to X or Y, because that charge is what a sample
+leaves behind. Referring the x1 noise through Cs1/Ci1 instead counted the
+wideband noise of the later stages and gave 20 times too much.

@@ -18,20 +18,20 @@ C {iopin.sym} -900 -520 0 0 {name=p8 lab=ibias}
 C {opin.sym} -900 -480 0 0 {name=p9 lab=vbn}
 C {ipin.sym} -900 -440 0 0 {name=p10 lab=ch}
 C {ipin.sym} -900 -400 0 0 {name=p11 lab=chb}
-T {ibias1 of 10 uA at tt makes each 4u/2u unit 1.7 uA (6.0 to 11.4 uA over the corners)} -900 -380 0 0 0.3 0.3 {}
+T {ibias1 of 10 uA at tt makes each 4u/2u unit 1.25 uA (6.0 to 11.4 uA over the corners)} -900 -380 0 0 0.3 0.3 {}
 T {sg13_lv junction areas come from w and ng (ad, as, pd, ps left at 0)} -900 -340 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -600 -600 0 0 {name=MPR l=2u w=4u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 -600 0 0 {name=MPR l=2u w=4u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -580 -570 0 1 {name=l1 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -620 -600 0 0 {name=l2 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -580 -630 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -580 -600 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {ibias diode, six units so that ss_cold still settles} -540 -620 0 0 0.25 0.25 {}
+T {ibias diode, eight units: current for ss_cold settling, headroom at ss_hot} -540 -620 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 -600 0 0 {name=MPT l=2u w=4u ng=1 m=28 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 -570 0 1 {name=l5 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -320 -600 0 0 {name=l6 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -280 -630 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -280 -600 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {tail 47 uA} -240 -620 0 0 0.25 0.25 {}
+T {tail 35 uA} -240 -620 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 -350 0 0 {name=MP1 l=1.5u w=140u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 -320 0 1 {name=l9 sig_type=std_logic lab=xa}
 C {lab_pin.sym} -420 -350 0 0 {name=l10 sig_type=std_logic lab=ga}
@@ -85,7 +85,7 @@ C {lab_pin.sym} 220 -470 0 1 {name=l41 sig_type=std_logic lab=ya}
 C {lab_pin.sym} 180 -500 0 0 {name=l42 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 220 -530 0 1 {name=l43 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 -500 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {output source, 13 uA} 260 -520 0 0 0.25 0.25 {}
+T {output source, 10 uA} 260 -520 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -500 0 0 {name=MPS2 l=2u w=4u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -470 0 1 {name=l45 sig_type=std_logic lab=yb}
 C {lab_pin.sym} 480 -500 0 0 {name=l46 sig_type=std_logic lab=ibias}
@@ -98,7 +98,7 @@ C {lab_pin.sym} 920 -570 0 1 {name=l49 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 880 -600 0 0 {name=l50 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 920 -630 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 -600 0 1 {name=l52 sig_type=std_logic lab=vdd}
-T {3.3 uA} 960 -620 0 0 0.25 0.25 {}
+T {2.5 uA} 960 -620 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -300 0 0 {name=MNAC l=3u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -330 0 1 {name=l53 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 880 -300 0 0 {name=l54 sig_type=std_logic lab=vcn}
@@ -116,7 +116,7 @@ C {lab_pin.sym} 1220 -570 0 1 {name=l61 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1180 -600 0 0 {name=l62 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1220 -630 0 1 {name=l63 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 -600 0 1 {name=l64 sig_type=std_logic lab=vdd}
-T {1.7 uA} 1260 -620 0 0 0.25 0.25 {}
+T {1.25 uA} 1260 -620 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -300 0 0 {name=MNB l=6u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -330 0 1 {name=l65 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1180 -300 0 0 {name=l66 sig_type=std_logic lab=vcn}
@@ -140,16 +140,16 @@ C {lab_pin.sym} 1520 -330 0 1 {name=l77 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 1480 -300 0 0 {name=l78 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1520 -270 0 1 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 -300 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {about 1.7 uA} 1560 -320 0 0 0.25 0.25 {}
+T {about 1.25 uA} 1560 -320 0 0 0.25 0.25 {}
 T {cascode gain boost, one amplifier a side} 900 100 0 0 0.3 0.3 {}
 T {Each amplifier holds its fold node at na, the drain of the sink replica, so the low
 output keeps the cascode out of triode. The pair is PMOS because na sits near 0.2 V.} 900 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 300 0 0 {name=MBTA l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 300 0 0 {name=MBTA l=2u w=2u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 270 0 1 {name=l100 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 300 0 0 {name=l101 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 920 330 0 1 {name=l102 sig_type=std_logic lab=bta}
 C {lab_pin.sym} 920 300 0 1 {name=l103 sig_type=std_logic lab=vdd}
-T {tail 0.8 uA} 940 280 0 0 0.25 0.25 {}
+T {tail 2.5 uA, so that the boost doublet settles at ss_cold} 940 280 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 450 0 0 {name=MBIA l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 420 0 1 {name=l104 sig_type=std_logic lab=bta}
 C {lab_pin.sym} 880 450 0 0 {name=l105 sig_type=std_logic lab=sa}
@@ -174,7 +174,7 @@ C {lab_pin.sym} 1130 650 0 0 {name=l117 sig_type=std_logic lab=bda}
 C {lab_pin.sym} 1170 680 0 1 {name=l118 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1170 650 0 1 {name=l119 sig_type=std_logic lab=vss}
 T {mirror diode} 1190 630 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 300 0 0 {name=MBTB l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 300 0 0 {name=MBTB l=2u w=2u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 270 0 1 {name=l120 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1480 300 0 0 {name=l121 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1520 330 0 1 {name=l122 sig_type=std_logic lab=btb}

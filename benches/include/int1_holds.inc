@@ -3,14 +3,15 @@
 * ----------------------------------------------------------------------------
 
 * Each hold is an inductor and a resistor to a source. In the transient they
-* are 1e6 H and 1e12 ohm, under 1 pA of leakage. For the static runs they
+* are 1e9 H and 1e12 ohm, under 1 pA of leakage. For the static runs they
 * become 1e18 H and 1 ohm, a short at DC whose resonance with the node
-* capacitance lies far below 1 Hz. The transient stops at its first time step
-* with 1e12 H or more, or with 1e15 ohm, in the hold. The outputs of both OTAs are held
+* capacitance lies far below 1 Hz. In the transient, 1e18 H stopped the first
+* time step, 1e12 H threw the CMFB control node off at t = 0 at tt, and 1 H
+* or 1e6 H let the step collapse at ff_cold or ss_cold. The outputs of both OTAs are held
 * too, so a microvolt error on a held input can't rail the operating point,
 * and the comparator's latch is held because it is bistable in reset.
 .subckt hold node
-lhold node  mid  1e6
+lhold node  mid  1e9
 rhold mid   src  1e12 noisy=0
 vhold src   0    dc 0
 .ends hold
