@@ -12,7 +12,7 @@ SCHEMS   := $(wildcard xschem/*.sch xschem/*.sym)
 CONFIGS  := $(wildcard signoff/*.toml)
 PYTHON   ?= python3
 
-.PHONY: all netlist convert test signoff pytest clean
+.PHONY: all netlist convert test signoff pytest crossings powerup clean
 
 all: netlist convert
 
@@ -53,6 +53,29 @@ signoff: netlist
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || status=1; \
 	done; exit $$status
+
+# ----------------------------------------------------------------------------
+# Runs outside CI, recorded in doc/design_notes.rst
+# ----------------------------------------------------------------------------
+
+CROSSING_BENCHES := int1_settle int2_loop comparator_decide bias_start modulator_tt
+CROSSINGS        := ff_hot_low ss_hot_bcs_res ss_cold_bcs ff_cold_wcs
+
+CROSSING_RUNS    := $(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS:%=build/crossings/$(bench).%.log))
+
+# One run a target, so make -j runs them side by side
+crossings: $(CROSSING_RUNS)
+	@grep -h -E '^(row|[a-z_0-9]+ [a-z_0-9]+: )' $(CROSSING_RUNS) || true
+
+build/crossings/%.log: $(NETLISTS)
+	@mkdir -p build/crossings
+	-signoff sim crossings/crossings.toml $(basename $*) --corner $(patsubst .%,%,$(suffix $*)) \
+	    --samples 0 --out build/crossings/$* > $@ 2>&1
+
+powerup: netlist
+	@mkdir -p build/crossings
+	signoff sim crossings/crossings.toml modulator_powerup --corner ss_cold \
+	    --out build/crossings/powerup | tee build/crossings/powerup.log
 
 clean:
 	rm -rf build

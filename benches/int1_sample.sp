@@ -33,7 +33,7 @@ vyn   yns   0 pwl(0 0.20 5u 0.20 5.001u 0.10)
 
 .control
 save v(op) v(on)
-tran 2n 7u 0 10n
+tran 0.5n 7u 0 10n
 let x1 = v(op) - v(on)
 meas tran s2 find x1 at=2.99u
 meas tran s3 find x1 at=3.99u

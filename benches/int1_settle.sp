@@ -39,7 +39,7 @@ vyn   yns   0 pwl(0 {0.25 - ypre/2} 3.6u {0.25 - ypre/2} 3.601u 0.25)
 
 .control
 save v(op) v(on)
-tran 1n 8u 0 2n
+tran 0.5n 8u 0 2n
 let x1 = v(op) - v(on)
 
 meas tran x1_preset find x1 at=4.000u

@@ -7,7 +7,9 @@
 
 .param vcm = 0.25  xdiff = 0.125  ydiff = 0.075
 
-vdd  vdd 0 {vdd}
+* The supply ramps up in 100 ns, because the latches and the floating sum
+* nodes leave no operating point with the supply up.
+vdd  vdd 0 pwl(0 0 100n {vdd})
 
 * CLK falls on whole microseconds, where BS is sampled
 vclk clk_s 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
@@ -35,7 +37,11 @@ ryn yn_s yn 10k
 xdut vdd 0 xp xn yp yn clk rst bs aucratio
 cbs  bs 0 50f
 
-.tran 1u 293u
+* a 1e12 ohm shunt on every node and a 10 ns step limit carry the run through
+* the gaps, where the sum nodes float
+.option rshunt=1e12
+
+.tran 1u 293u 0 10n
 
 .control
 save v(bs) v(vdd) vdd#branch

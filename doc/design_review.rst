@@ -132,9 +132,9 @@ from a second reading of the plan and the specification.
        chopper. The budget also leaves out the PMOS current sources of the
        folded cascode.
      - major
-     - None yet. The chopper changes integrator1, clkgen and every
-       integrator1 bench, and waits for the model's noise margin.
-     - Listed on the pending list as chopper_ota1.
+     - OTA1 is chopped at fs/2 (see C1 to C4).
+     - int1_noise prints the in-band noise chopped and unchopped, held by the
+       project row int1_noise_chopped.
    * - R14
      - With rst high the CMFB control node was clamped to its bias and
        nothing set the output common mode. A 2% branch imbalance drifts about
@@ -152,6 +152,113 @@ from a second reading of the plan and the specification.
      - The sndr bench sweeps B at X + Y = 0.4 V with X and Y within 0 to
        0.3 V (|B| <= 0.5) and a coherent tone below 650 Hz.
      - The sndr bench. It is not built yet and is on the pending list.
+
+Findings F1 to F9 come from a reading of the first cut and its CI run, and
+C1 to C4 from a reading of the chopper change. The table gives their state
+after the work on the chip's own bias and the chopper.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The integrator benches ran on an ideal 10 uA bias, while the bias cell
+       gives 6.0 uA at ss_cold, where settling then took 473 ns.
+     - blocker
+     - Every block bench takes ibias, vcmi and vocm from the bias cell. OTA1
+       has eight reference units (1.25 times the first cut's currents) and
+       four-unit booster tails, so the boost doublet settles at ss_cold.
+     - int1_settle and int1_loop at every corner, held by the locked rows.
+   * - F2
+     - The presets reached only ±0.231 V, the references were easier than the
+       chip's, and the settling step ended mid-range.
+     - major
+     - Presets are set by charge and the x1 reached is printed, references
+       come from the bias cell, and int1_settle has a step that ends at the
+       +0.24 V edge of the swing.
+     - int1_loop and int1_settle.
+   * - F3
+     - The noise figure integrated switch gate-current noise on floating sum
+       nodes and was referred through the wrong gain, and the unchopped margin
+       to 78 dB was gone.
+     - blocker
+     - OTA1 is chopped. int1_noise gives every charge-held node a noiseless
+       DC path, refers the noise across Cs1 to X - Y, reads flicker at 10 kHz
+       and prints the in-band totals chopped and unchopped.
+     - int1_noise, held by the project row int1_noise_chopped. The sndr row
+       is not built yet and is on the pending list.
+   * - F4
+     - int1_loop read a failed operating point at ss_cold, mismatch samples
+       stopped at the first operating point, and the hold row could not
+       fail.
+     - major
+     - A DC path for the first operating point, a start state for the CMFB
+       control nodes, and holds that carry the transient. The bench prints the
+       DC current of every closed hold and the step of the unheld inner nodes.
+     - int1_loop at every corner and in its mismatch samples, held by the
+       project rows int1_loop_hold_current and int1_loop_opp_hold.
+   * - F5
+     - The benches were loaded by hand copies of the next stages.
+     - minor
+     - The int1 benches are loaded by integrator2, ffsum and the comparator,
+       the int2 bench by ffsum and the comparator, and bias_start by both
+       integrators and the clock generator.
+     - Every block bench. int2_loop still ends ibias1 in a copy of OTA1's
+       bias diode.
+   * - F6
+     - The OTA offset enters B as 2·Vos/(X + Y), so the worst sample at
+       X + Y = 0.2 V was 2.8 times the limit.
+     - major
+     - The chopper moves the offset to fs/2.
+     - int1_offset, which also prints the figure at X + Y = 0.2 V.
+   * - F7
+     - The comparator's offset was in no mismatch run.
+     - minor
+     - A larger input pair, and an offset measured in the bench.
+     - comparator_decide with 30 samples, held by a project row.
+   * - F8
+     - CI took 81 of its 120 minutes before the layout, the model and the
+       flow existed.
+     - major
+     - Fewer devices in integrator2, modulator_dc's two halves side by side,
+       shorter block benches.
+     - The per-bench CPU table in the README. The budget of 200 CPU minutes
+       is not met yet and is on the pending list.
+   * - F9
+     - The README stated figures that no run made.
+     - minor
+     - Every figure names its run.
+     - The README.
+   * - C1
+     - In the crossed chopper state the gain boosters latched, because each
+       sensed the folding node.
+     - blocker
+     - Each booster senses its own cascode's source, behind the output
+       chopper.
+     - int1_loop in both chopper states, printing the booster outputs.
+   * - C2
+     - The CPU budget was exceeded at the plan's own targets.
+     - major
+     - Both chopper states only in int1_loop and int1_settle.
+     - The per-bench CPU table in the README, and the pending list.
+   * - C3
+     - The chopper switches were missing from the headroom and phase-margin
+       budgets.
+     - major
+     - Output switches 8u/0.13u (W/L 62), input switches 5u/0.13u (W/L 38).
+     - int1_loop and int1_settle at every corner. The crossing runs are not
+       written yet and are on the pending list.
+   * - C4
+     - The stretch's noise figure was wrong.
+     - minor
+     - The plan states 5.0e-11 V^2 and that the stretch is out of reach at the
+       hot corner.
+     - The stretch row, which is not built yet.
 
 2. Checked and found sound
 ==========================

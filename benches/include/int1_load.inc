@@ -9,3 +9,7 @@ xloads 0 op on x2p x2n p1 p2d vcmi vocm sp sn ffsum
 xloadc vdd 0 sp sn cmp d db comparator
 cd    d   0 20f
 cdb   db  0 20f
+
+* The comparator's latch is bistable, and without a start state the first
+* operating point failed in some mismatch samples.
+.nodeset v(xloadc.q)={vdd} v(xloadc.qb)=0
