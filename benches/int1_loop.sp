@@ -29,9 +29,11 @@ iproben 0  fn dc 0 ac 0
 .param xpre = 0.3115  ypre = 0.3115
 
 vrst  rsts  0 pwl(0 {vdd} 1.506u {vdd} 1.507u 0)
-vp1x  p1xs  0 pwl(0 {vdd} 0.504u {vdd} 0.505u 0 1.014u 0 1.015u {vdd} 8.504u {vdd} 8.505u 0
-+                13.014u 0 13.015u {vdd} 13.504u {vdd} 13.505u 0)
-vp1y  p1ys  0 pwl(0 0 9.014u 0 9.015u {vdd} 12.504u {vdd} 12.505u 0)
+* D is set in the middle of each p2: X to cycle 8 and in 13, -Y in 9 to 12
+vdx   dx    0 pwl(0 1 8.75u 1 8.751u 0 12.75u 0 12.751u 1)
+vdy   dy    0 pwl(0 0 8.75u 0 8.751u 1 12.75u 1 12.751u 0)
+bp1x  p1xs  0 v = v(p1ds) * v(dx)
+bp1y  p1ys  0 v = v(p1ds) * v(dy)
 
 vxp   xps   0 pwl(0 0.25 5.6u 0.25 5.601u {0.25 + xpre/2} 7.6u {0.25 + xpre/2} 7.601u 0.25)
 vxn   xns   0 pwl(0 0.25 5.6u 0.25 5.601u {0.25 - xpre/2} 7.6u {0.25 - xpre/2} 7.601u 0.25)
@@ -91,7 +93,7 @@ let in_cm = 0
 let index = 0
 let mode = 0
 
-tran 0.5n 14u 0 10n
+tran 2n 14u 0 10n
 meas tran vdd_v  find v(vdd)  at=1u
 meas tran vcmi_v find v(vcmi) at=1u
 meas tran vocm_v find v(vocm) at=1u
@@ -141,18 +143,17 @@ foreach config $names
 
   * static phase, no reset, holds closed
   alter @vrst[pwl]  = [ 0 0 1 0 ]
-  alter @vp1y[pwl]  = [ 0 0 1 0 ]
+  alter @vdy[pwl]   = [ 0 0 1 0 ]
+  alter @vdx[pwl]   = [ 0 1 1 1 ]
   alter @vcmp[pulse] = [ 0 0 0 1n 1n 1 2 ]
   if p = 1
     alter @vp1[pulse]  = [ $vdd_v $vdd_v 0 1n 1n 1 2 ]
     alter @vp1d[pulse] = [ $vdd_v $vdd_v 0 1n 1n 1 2 ]
-    alter @vp1x[pwl]   = [ 0 $vdd_v 1 $vdd_v ]
     alter @vp2[pulse]  = [ 0 0 0 1n 1n 1 2 ]
     alter @vp2d[pulse] = [ 0 0 0 1n 1n 1 2 ]
   else
     alter @vp1[pulse]  = [ 0 0 0 1n 1n 1 2 ]
     alter @vp1d[pulse] = [ 0 0 0 1n 1n 1 2 ]
-    alter @vp1x[pwl]   = [ 0 0 1 0 ]
     alter @vp2[pulse]  = [ $vdd_v $vdd_v 0 1n 1n 1 2 ]
     alter @vp2d[pulse] = [ $vdd_v $vdd_v 0 1n 1n 1 2 ]
   end

@@ -33,7 +33,7 @@ vyn   yns   0 pwl(0 0.125 6u 0.125 6.001u 0.13)
 
 .control
 save v(op) v(on)
-tran 0.5n 10u 0 10n
+tran 2n 10u 0 10n
 let x1 = v(op) - v(on)
 meas tran a0 find x1 at=1.99u
 meas tran b0 find x1 at=5.99u

@@ -30,7 +30,7 @@ vyn   yns   0 0.25
 
 .control
 save v(xdut.sump) v(xdut.sumn) v(xdut.xota.tail) v(vdd) v(vcmi)
-tran 0.5n 36.5u 0 10n
+tran 2n 36.5u 0 10n
 let input_cm = (v(xdut.sump) + v(xdut.sumn)) / 2 - v(vcmi)
 let tail_drop = v(vdd) - v(xdut.xota.tail)
 meas tran icm find input_cm at=36.49u

@@ -15,17 +15,20 @@ int1_sample   ratio of sampled X and Y charges
 * ----------------------------------------------------------------------------
 
 * rst falls after the p1 of cycle 2, which samples X = 0 as a baseline.
-* Cycles 3 to 6 sample X = 0.3 V, Y = 0.1 V, then X = 0.1 V, Y = 0.3 V.
+* Cycles 3 to 10 sample X = 0.3 V, Y = 0.1 V, X = 0.1 V and Y = 0.3 V, each
+* in two cycles, one in each chopper state, so that what the chopper adds
+* with alternating sign cancels in every step.
 vrst  rsts  0 pwl(0 {vdd} 2.506u {vdd} 2.507u 0)
-vp1x  p1xs  0 pwl(0 {vdd} 0.504u {vdd} 0.505u 0 2.014u 0 2.015u {vdd} 3.504u {vdd} 3.505u 0 5.014u 0
-+                5.015u {vdd} 5.504u {vdd} 5.505u 0)
-vp1y  p1ys  0 pwl(0 0 4.014u 0 4.015u {vdd} 4.504u {vdd} 4.505u 0 6.014u 0
-+                6.015u {vdd} 6.504u {vdd} 6.505u 0)
+vdx   dx    0 pwl(0 1 0.75u 1 0.751u 0 1.75u 0 1.751u 1 4.75u 1 4.751u 0 6.75u 0 6.751u 1
++                8.75u 1 8.751u 0)
+vdy   dy    0 pwl(0 0 4.75u 0 4.751u 1 6.75u 1 6.751u 0 8.75u 0 8.751u 1)
+bp1x  p1xs  0 v = v(p1ds) * v(dx)
+bp1y  p1ys  0 v = v(p1ds) * v(dy)
 
-vxp   xps   0 pwl(0 0.25 2.9u 0.25 2.901u 0.40 5u 0.40 5.001u 0.30)
-vxn   xns   0 pwl(0 0.25 2.9u 0.25 2.901u 0.10 5u 0.10 5.001u 0.20)
-vyp   yps   0 pwl(0 0.30 5u 0.30 5.001u 0.40)
-vyn   yns   0 pwl(0 0.20 5u 0.20 5.001u 0.10)
+vxp   xps   0 pwl(0 0.25 2.9u 0.25 2.901u 0.40 6.9u 0.40 6.901u 0.30)
+vxn   xns   0 pwl(0 0.25 2.9u 0.25 2.901u 0.10 6.9u 0.10 6.901u 0.20)
+vyp   yps   0 pwl(0 0.30 6.9u 0.30 6.901u 0.40)
+vyn   yns   0 pwl(0 0.20 6.9u 0.20 6.901u 0.10)
 
 * ----------------------------------------------------------------------------
 * Ratio of the steps
@@ -33,15 +36,15 @@ vyn   yns   0 pwl(0 0.20 5u 0.20 5.001u 0.10)
 
 .control
 save v(op) v(on)
-tran 0.5n 7u 0 10n
+tran 2n 11u 0 10n
 let x1 = v(op) - v(on)
 meas tran s2 find x1 at=2.99u
-meas tran s3 find x1 at=3.99u
 meas tran s4 find x1 at=4.99u
-meas tran s5 find x1 at=5.99u
 meas tran s6 find x1 at=6.99u
-let ratio_xy = -(s3 - s2) / (s4 - s3)
-let ratio_yx = -(s5 - s4) / (s6 - s5)
+meas tran s8 find x1 at=8.99u
+meas tran s10 find x1 at=10.99u
+let ratio_xy = -(s4 - s2) / (s6 - s4)
+let ratio_yx = -(s8 - s6) / (s10 - s8)
 let error_xy = ratio_xy / 3 - 1
 let error_yx = ratio_yx * 3 - 1
 let ratio_error = error_xy

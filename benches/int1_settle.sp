@@ -25,8 +25,11 @@ int1_settle   first integrator settling, both chopper states
 .param ypre = 0.3115  xpre = 0.331  xstep = 0.3
 
 vrst  rsts  0 pwl(0 {vdd} 2.506u {vdd} 2.507u 0)
-vp1y  p1ys  0 pwl(0 0 2.014u 0 2.015u {vdd} 3.504u {vdd} 3.505u 0)
-vp1x  p1xs  0 pwl(0 {vdd} 0.504u {vdd} 0.505u 0 4.014u 0 4.015u {vdd} 7.504u {vdd} 7.505u 0)
+* D is set in the middle of each p2: X in cycles 0 and 4 to 7, -Y in 2 and 3
+vdx   dx    0 pwl(0 1 0.75u 1 0.751u 0 3.75u 0 3.751u 1)
+vdy   dy    0 pwl(0 0 1.75u 0 1.751u 1 3.75u 1 3.751u 0)
+bp1x  p1xs  0 v = v(p1ds) * v(dx)
+bp1y  p1ys  0 v = v(p1ds) * v(dy)
 
 vxp   xps   0 pwl(0 {0.25 + xstep/2} 4.6u {0.25 + xstep/2} 4.601u {0.25 + xpre/2} 6.6u {0.25 + xpre/2} 6.601u {0.25 + xstep/2})
 vxn   xns   0 pwl(0 {0.25 - xstep/2} 4.6u {0.25 - xstep/2} 4.601u {0.25 - xpre/2} 6.6u {0.25 - xpre/2} 6.601u {0.25 - xstep/2})
@@ -39,7 +42,7 @@ vyn   yns   0 pwl(0 {0.25 - ypre/2} 3.6u {0.25 - ypre/2} 3.601u 0.25)
 
 .control
 save v(op) v(on)
-tran 0.5n 8u 0 2n
+tran 2n 8u 0 2n
 let x1 = v(op) - v(on)
 
 meas tran x1_preset find x1 at=4.000u

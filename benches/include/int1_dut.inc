@@ -28,7 +28,8 @@ xdut vdd 0 xp xn yp yn p1 p1d p1x p1y p2 p2d ch chb rst vcmi vocm ibias1 op on f
 * it would start both OTAs at a rail and the first cycles would drag the sum
 * nodes with the output common mode. For the operating point alone, each
 * control node gets a current that sets its output common mode near vocm. The
-* currents are gone 1 ns later.
-vstart start 0 pwl(0 1 1n 0)
+* currents are gone from 21 ns, before the first clock edge. Turned off at
+* 1 ns, they made the first time step fail in some corners.
+vstart start 0 pwl(0 1 20n 1 21n 0)
 bstart1 0 xdut.cmc    i = 10n * ((v(op) + v(on)) / 2 - v(vocm)) * v(start)
 bstart2 0 xload2.ctrl i = 10n * ((v(x2p) + v(x2n)) / 2 - v(vocm)) * v(start)
