@@ -28,13 +28,13 @@ C {lab_pin.sym} 280 380 0 0 {name=l6 lab=cmpb}
 C {lab_pin.sym} 320 350 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 320 380 0 1 {name=l8 lab=vdd}
 T {tail, on while cmp is high, sets the 1 mV decision time} 340 420 0 0 0.18 0.18 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 380 0 0 {name=M2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 380 0 0 {name=M2 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 410 0 1 {name=l9 lab=xa}
 C {lab_pin.sym} 700 380 0 0 {name=l10 lab=sp}
 C {lab_pin.sym} 740 350 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 740 380 0 1 {name=l12 lab=vdd}
-T {input pair, PMOS for vcmi = 0.21 vdd, small for little kickback} 760 420 0 0 0.18 0.18 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 380 0 0 {name=M3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {input pair, PMOS for vcmi = 0.21 vdd, 4 um2 for about 3 mV of offset} 760 420 0 0 0.18 0.18 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 380 0 0 {name=M3 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1160 410 0 1 {name=l13 lab=xb}
 C {lab_pin.sym} 1120 380 0 0 {name=l14 lab=sn}
 C {lab_pin.sym} 1160 350 0 1 {name=l15 lab=tail}
@@ -64,25 +64,25 @@ C {lab_pin.sym} 1120 640 0 0 {name=l30 lab=outa}
 C {lab_pin.sym} 1160 670 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 1160 640 0 1 {name=l32 lab=vss}
 T {matches M6} 1180 680 0 0 0.18 0.18 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 640 0 0 {name=M8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 640 0 0 {name=M8 l=0.5u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 610 0 1 {name=l33 lab=outa}
 C {lab_pin.sym} 1540 640 0 0 {name=l34 lab=cmpb}
 C {lab_pin.sym} 1580 670 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 1580 640 0 1 {name=l36 lab=vss}
-T {reset to vss, minimum width} 1600 680 0 0 0.18 0.18 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 900 0 0 {name=M9 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reset to vss, long, as its charge mismatch refers to the input} 1600 680 0 0 0.18 0.18 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 900 0 0 {name=M9 l=0.5u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 870 0 1 {name=l37 lab=outb}
 C {lab_pin.sym} 280 900 0 0 {name=l38 lab=cmpb}
 C {lab_pin.sym} 320 930 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 320 900 0 1 {name=l40 lab=vss}
 T {as M8} 340 940 0 0 0.18 0.18 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 900 0 0 {name=M10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 900 0 0 {name=M10 l=0.5u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 870 0 1 {name=l41 lab=xa}
 C {lab_pin.sym} 700 900 0 0 {name=l42 lab=cmpb}
 C {lab_pin.sym} 740 930 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 740 900 0 1 {name=l44 lab=vss}
 T {as M8} 760 940 0 0 0.18 0.18 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 900 0 0 {name=M11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 900 0 0 {name=M11 l=0.5u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1160 870 0 1 {name=l45 lab=xb}
 C {lab_pin.sym} 1120 900 0 0 {name=l46 lab=cmpb}
 C {lab_pin.sym} 1160 930 0 1 {name=l47 lab=vss}
