@@ -63,6 +63,44 @@ of the bistable latch and the floating sum node, and ngspice falls back to a
 transient operating point. comparator_decide ignores the first microsecond
 for this reason.
 
+1.8 Comparator offset under mismatch
+------------------------------------
+
+With the 2/0.13 um input pair, 30 fixed-seed samples of comparator_decide at
+tt put the trip point of ffsum and the comparator about 17 mV (one sigma)
+from zero, and several beyond the ±32 mV search. The input pair gave most of
+it and the minimum-width resets much of the rest, while a larger latch pair
+helped little. The input pair is now 8/0.5 um and the resets 1.2/0.5 um. The
+30 samples gave 5.9 mV (one sigma) and at most 16.3 mV, and the decision at
+ss_cold takes 2.4 ns of the 9.9 ns gap.
+
+1.9 Chopper divider lengthened the gap
+--------------------------------------
+
+The gap NOR of the divide-by-two stage reads g2, the RC node of the gap after
+p2d, and its gate lengthened that gap by 0.22 ns at tt. The delay capacitor
+is trimmed from 10 um to 9.87 um square, which restores the original length
+within 10 ps.
+
+1.10 Operating point with the bias cell
+---------------------------------------
+
+With vcmi and vocm from the bias cell, the operating point of
+comparator_decide at ss_cold ended in NaN in the bias loop, and the transient
+fallback started the run with vcmi and vocm 35 to 40 mV low. A 1e12 ohm shunt
+on every node lets the operating point converge at 1.08 V. At 1.2 V and
+above, two of 30 mismatch samples with the shunt stopped on a time step too
+small at vocm, and the same runs complete without it, so the bench applies
+the shunt at 1.08 V only.
+
+1.11 Step source of the offset search
+-------------------------------------
+
+A behavioural source stepped by the comparator output made the tt operating
+point fall back to a transient one. XSPICE bridges fixed that, but ngspice
+then lowered trtol to 1 for the whole circuit. With the shunt above the plain
+source converges, so no bridge is used.
+
 2. First integrator
 ===================
 
@@ -211,6 +249,28 @@ switches at the OTA inputs, so it is read at 1 kHz. The control node is held
 by a servo on the output common mode through the hold inductor, which a plain
 hold of a sampled value cannot do without an open-loop error at DC.
 
+3.5 Unit copies merged
+----------------------
+
+integrator2's parallel unit devices are now single instances with m (77 to
+39 MOS devices). The loop figures moved by under 0.001 dB and 0.001 degree,
+and one int2_loop run took 20 to 30% less CPU.
+
+3.6 Loop bench on the bias cell
+-------------------------------
+
+The bench first pulled the floating plates and the outputs to vcmi and vocm
+through 1 mS at t = 0. The output current then flowed into the divider, so
+vocm and vcmi started about 40 mV and 20 mV high and settled over several
+microseconds, and the output common mode read 21 mV at ss_cold. Each start
+tie now returns to ground and sets its node without loading the reference.
+The sum nodes of ffsum are held in p2 only, because ffsum drives them to vcmi
+in p1, whose DC value lacks the clocked load and made the holds carry 5.4 nA.
+A preset read in the cycle in which x1 changes moved the sum nodes by 58 mV,
+so each preset is read one cycle before the next x1 step. The output holds
+carry up to 2.8 nA at ss_hot, because the CMFB refresh capacitors move vbn by
+about 50 uV between the clocked and the static state.
+
 4. Bias
 =======
 
@@ -234,9 +294,8 @@ now runs in moderate inversion with 1.5u/4u units, and the rppd length sets
 The beta multiplier holds gm roughly constant, not current. ibias1 runs from
 6.0 uA (ss_cold) to 11.4 uA (ss_hot) over the corners and up to 15.2 uA at the
 ss, 125 C crossing with bcs resistors, and the bias cell draws 26.7 uA at
-ss_hot against its 25 uA budget at typical. The integrator benches take their
-bias from a bench current source, so this spread is carried into the whole
-circuit only by modulator_dc.
+ss_hot against its 25 uA budget at typical. Every block bench now takes its
+bias from the bias cell, so the spread is in every block figure (see 6.1).
 
 5. Whole modulator
 ==================

@@ -231,25 +231,48 @@ C {lab_pin.sym} 20 400 0 1 {name=l215 sig_type=std_logic lab=vss}
 T {as MCI1} 40 380 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -900 600 0 0 {name=MCO1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -880 570 0 1 {name=l216 sig_type=std_logic lab=xa}
-C {lab_pin.sym} -920 600 0 0 {name=l217 sig_type=std_logic lab=ch}
+C {lab_pin.sym} -920 600 0 0 {name=l217 sig_type=std_logic lab=ocha}
 C {lab_pin.sym} -880 630 0 1 {name=l218 sig_type=std_logic lab=sa}
 C {lab_pin.sym} -880 600 0 1 {name=l219 sig_type=std_logic lab=vss}
 T {output chopper, W/L 62 drops under 5 mV at the full sink current} -860 580 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -600 600 0 0 {name=MCO2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -580 570 0 1 {name=l220 sig_type=std_logic lab=xb}
-C {lab_pin.sym} -620 600 0 0 {name=l221 sig_type=std_logic lab=ch}
+C {lab_pin.sym} -620 600 0 0 {name=l221 sig_type=std_logic lab=ocha}
 C {lab_pin.sym} -580 630 0 1 {name=l222 sig_type=std_logic lab=sb}
 C {lab_pin.sym} -580 600 0 1 {name=l223 sig_type=std_logic lab=vss}
 T {as MCO1} -560 580 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 600 0 0 {name=MCO3 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 570 0 1 {name=l224 sig_type=std_logic lab=xa}
-C {lab_pin.sym} -320 600 0 0 {name=l225 sig_type=std_logic lab=chb}
+C {lab_pin.sym} -320 600 0 0 {name=l225 sig_type=std_logic lab=ochb}
 C {lab_pin.sym} -280 630 0 1 {name=l226 sig_type=std_logic lab=sb}
 C {lab_pin.sym} -280 600 0 1 {name=l227 sig_type=std_logic lab=vss}
 T {as MCO1} -260 580 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MCO4 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l228 sig_type=std_logic lab=xb}
-C {lab_pin.sym} -20 600 0 0 {name=l229 sig_type=std_logic lab=chb}
+C {lab_pin.sym} -20 600 0 0 {name=l229 sig_type=std_logic lab=ochb}
 C {lab_pin.sym} 20 630 0 1 {name=l230 sig_type=std_logic lab=sa}
 C {lab_pin.sym} 20 600 0 1 {name=l231 sig_type=std_logic lab=vss}
 T {as MCO1} 40 580 0 0 0.25 0.25 {}
+T {The output chopper closes while ch and chb are both low, so the fold nodes never float} -900 800 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -900 900 0 0 {name=MIPA l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -880 930 0 1 {name=l300 sig_type=std_logic lab=ocha}
+C {lab_pin.sym} -920 900 0 0 {name=l301 sig_type=std_logic lab=chb}
+C {lab_pin.sym} -880 870 0 1 {name=l302 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -880 900 0 1 {name=l303 sig_type=std_logic lab=vdd}
+T {inverter for MCO1 and MCO2, about 1 ns into 40 fF} -860 880 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -900 1000 0 0 {name=MINA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -880 970 0 1 {name=l304 sig_type=std_logic lab=ocha}
+C {lab_pin.sym} -920 1000 0 0 {name=l305 sig_type=std_logic lab=chb}
+C {lab_pin.sym} -880 1030 0 1 {name=l306 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -880 1000 0 1 {name=l307 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 900 0 0 {name=MIPB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -580 930 0 1 {name=l308 sig_type=std_logic lab=ochb}
+C {lab_pin.sym} -620 900 0 0 {name=l309 sig_type=std_logic lab=ch}
+C {lab_pin.sym} -580 870 0 1 {name=l310 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -580 900 0 1 {name=l311 sig_type=std_logic lab=vdd}
+T {as MIPA, for MCO3 and MCO4} -560 880 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 1000 0 0 {name=MINB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -580 970 0 1 {name=l312 sig_type=std_logic lab=ochb}
+C {lab_pin.sym} -620 1000 0 0 {name=l313 sig_type=std_logic lab=ch}
+C {lab_pin.sym} -580 1030 0 1 {name=l314 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -580 1000 0 1 {name=l315 sig_type=std_logic lab=vss}
