@@ -93,7 +93,7 @@ let in_cm = 0
 let index = 0
 let mode = 0
 
-tran 2n 14u 0 10n
+tran 1n 14u 0 10n
 meas tran vdd_v  find v(vdd)  at=1u
 meas tran vcmi_v find v(vcmi) at=1u
 meas tran vocm_v find v(vocm) at=1u

@@ -395,3 +395,33 @@ device's flicker at 10 kHz and carries it down as 1/f, and refers the noise
 across Cs1 one for one to X or Y, because that charge is what a sample
 leaves behind. Referring the x1 noise through Cs1/Ci1 instead counted the
 wideband noise of the later stages and gave 20 times too much.
+
+6.6 Whole circuit stopped with the chopper running
+--------------------------------------------------
+
+With ch and chb from clkgen toggling OTA1's chopper, modulator_tt at tt
+stopped on a time step too small at a p2 edge, at 163 us with the first
+drawing and at 21 to 46 us after later changes. A 5 ns step limit, a 1e10 ohm
+or no node shunt, the trapezoidal method, and make-before-break at both
+choppers each still stopped between 19 and 46 us. The same circuit with the
+chopper held in its ch state ran through 80 us. The top cell now holds the
+chopper, so the whole-circuit rows run unchopped, and the item stands on the
+pending list.
+
+6.7 Output chopper left the fold nodes floating
+-----------------------------------------------
+
+clkgen keeps ch and chb both low for the whole gap of about 7 ns, so the
+output chopper left each fold node with the input-pair and sink currents and
+no path, about 0.8 V of swing on 0.2 pF. The output switches are now driven
+by inverters of the opposite phase, so they all conduct in the gap and open
+only when the other pair has closed.
+
+6.8 Sample ratio with the chopper
+---------------------------------
+
+int1_sample measured X steps 0.5% (tt) and 0.8% (ff_cold) larger than Y
+steps against the -0.0005 of a static chopper, with no drift when X = 0.
+Pairing each step over both chopper states and subtracting the input-free
+drift did not change it. The cause is not found yet, and the row stands on
+the pending list.

@@ -9,8 +9,11 @@ decision D = 0 the first integrator samples X, after D = 1 it samples -Y, and
 the mean of the bitstream in ±1 form settles to B whatever X + Y is.
 
 The analog blocks are transistor-level schematics on sg13_lv devices,
-cap_cmim capacitors and the kit's poly resistors. The SystemVerilog model and
-the sinc3 decimator are not built yet (see signoff/pending).
+cap_cmim capacitors and the kit's poly resistors. OTA1, the first
+integrator's amplifier, is chopped at fs/2 at its inputs and at its folding
+nodes, so its offset and flicker noise leave the band. The SystemVerilog
+model, the sinc3 decimator and the layout of integrator1 are not built yet
+(see signoff/pending).
 
 ## 1. Block diagram
 
@@ -23,7 +26,8 @@ The signal path is shown below.
                      │                         └── Cf1 ─┐          │
                      │                                  ├─ sum ─ StrongARM ─ NOR latch ─ d ─► bs
                      │                        x2 ─ Cf2 ─┘                               │
-                     └──────── clkgen (p1 p1d p1x p1y p2 p2d cmp) ◄── clk ◄──────────────┘
+                     └──── clkgen (p1 p1d p1x p1y p2 p2d cmp ch chb) ◄── clk, rst ◄──────┘
+ OTA1 chopped by ch/chb at fs/2, at its inputs and at its folding nodes
  bias: beta multiplier with start-up, ibias1 and ibias2, vcmi = 0.21·vdd, vocm = 0.42·vdd
 ```
 
@@ -38,7 +42,7 @@ The top cell `aucratio` (netlist/aucratio.spice) has the following ports.
 | xp, xn | input     | X, 0 to 0.3 V differential at a 0.25 V common mode         |
 | yp, yn | input     | Y, 0 to 0.3 V differential at a 0.25 V common mode         |
 | clk    | input     | 1 MHz, high half samples (p1), low half integrates (p2)     |
-| rst    | input     | active high, clears both integrators; clk must run          |
+| rst    | input     | active high, clears both integrators and sets ch; clk must run |
 | bs     | output    | bitstream, changes a few ns after the rising edge of clk    |
 
 After a supply ramp, rst must stay high until the bias has started (30 us).
@@ -103,10 +107,12 @@ the decimator are not built yet.
 
 Two commands do all the set-up on a fresh machine with the tools below.
 
-| Command     | What it does                                                        |
-|-------------|---------------------------------------------------------------------|
-| `make`      | netlists the xschem leaves into build/netlist and runs one conversion at tt, printing the DC code |
-| `make test` | the project's own tests, then `signoff run` on every configuration in signoff/ |
+| Command          | What it does                                                        |
+|------------------|---------------------------------------------------------------------|
+| `make`           | netlists the xschem leaves into build/netlist and runs one conversion at tt, printing the DC code |
+| `make test`      | the project's own tests, then `signoff run` on every configuration in signoff/ |
+| `make crossings` | the shortest bench of each block at the four crossings of the specification's ranges (outside CI; use `make -j`) |
+| `make powerup`   | the whole circuit at ss_cold with fixed-seed mismatch, from a 10 us supply ramp with rst held to 40 us (outside CI) |
 
 The project needs these tools on the PATH: `signoff` (the sign-off command),
 ngspice with the IHP SG13G2 models in $PDK_ROOT, xschem and Python 3 with
@@ -116,15 +122,19 @@ signoff/pending.
 
 ## 5. Files
 
-| Path                  | Contents                                              |
-|-----------------------|-------------------------------------------------------|
-| xschem/               | leaf schematics and symbols, with their subcells      |
-| netlist/aucratio.spice| hand-written top cell                                 |
-| benches/              | ngspice testbenches                                   |
-| scripts/bitstream.py  | triangular-weighted bitstream mean                    |
-| signoff/              | sign-off configuration, locked limits, pending rows   |
-| doc/                  | design review table and design notes                  |
-| tests/                | tests of the project's own measurement code           |
+The repository holds the following.
+
+| Path                    | Contents                                              |
+|-------------------------|-------------------------------------------------------|
+| xschem/                 | leaf schematics and symbols, with their subcells      |
+| netlist/aucratio.spice  | hand-written top cell                                 |
+| benches/                | ngspice testbenches, shared pieces in benches/include |
+| scripts/bitstream.py    | triangular-weighted bitstream mean                    |
+| scripts/modulator_dc.py | runs the two halves of modulator_dc side by side      |
+| signoff/                | sign-off configurations, locked limits, pending rows  |
+| crossings/              | configuration of the crossing and power-up runs       |
+| doc/                    | design review table and design notes                  |
+| tests/                  | tests of the project's own measurement code           |
 
 ## 6. Simulation time
 
