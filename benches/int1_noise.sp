@@ -125,27 +125,23 @@ alter vproben acphase=0
 * noise1 and noise2 hold the p1 run, noise3 and noise4 the p2 run.
 setplot noise3
 let white = onoise_spectrum[110] ^ 2
-let flicker_all = 0
 let flicker_kept = 0
-set pmos = ( xmpr xmpt xmp1 xmp2 xmpc1 xmpc2 xmps1 xmps2 xmpa xmpb xmpct xmpcb xmbta xmbia xmbra xmbtb xmbib xmbrb )
-set nmos = ( xmn1 xmn2 xmnc1 xmnc2 xmnac xmna xmnb xmncb xmbma xmbda xmbmb xmbdb )
-foreach device $pmos
-  let part = onoise_n.xdut.xota.{$device}.nsg13_lv_pmos_flicker[80] ^ 2 * 1e4
-  let flicker_all = flicker_all + part
-  if $device ne xmp1
-    if $device ne xmp2
-      let flicker_kept = flicker_kept + part
-    end
-  end
+set pmos_kept = ( xmpr xmpt xmpc1 xmpc2 xmps1 xmps2 xmpa xmpb xmpct xmpcb xmbta xmbia xmbra xmbtb xmbib xmbrb )
+set nmos_kept = ( xmnc1 xmnc2 xmnac xmna xmnb xmncb xmbma xmbda xmbmb xmbdb )
+foreach device $pmos_kept
+  let flicker_kept = flicker_kept + onoise_n.xdut.xota.{$device}.nsg13_lv_pmos_flicker[80] ^ 2 * 1e4
 end
-foreach device $nmos
-  let part = onoise_n.xdut.xota.{$device}.nsg13_lv_nmos_flicker[80] ^ 2 * 1e4
-  let flicker_all = flicker_all + part
-  if $device ne xmn1
-    if $device ne xmn2
-      let flicker_kept = flicker_kept + part
-    end
-  end
+foreach device $nmos_kept
+  let flicker_kept = flicker_kept + onoise_n.xdut.xota.{$device}.nsg13_lv_nmos_flicker[80] ^ 2 * 1e4
+end
+
+* the chopped input pair and sinks
+let flicker_all = flicker_kept
+foreach device xmp1 xmp2
+  let flicker_all = flicker_all + onoise_n.xdut.xota.{$device}.nsg13_lv_pmos_flicker[80] ^ 2 * 1e4
+end
+foreach device xmn1 xmn2
+  let flicker_all = flicker_all + onoise_n.xdut.xota.{$device}.nsg13_lv_nmos_flicker[80] ^ 2 * 1e4
 end
 
 * noise across Cs1 above 2 kHz, which the end of p2 samples

@@ -396,17 +396,22 @@ across Cs1 one for one to X or Y, because that charge is what a sample
 leaves behind. Referring the x1 noise through Cs1/Ci1 instead counted the
 wideband noise of the later stages and gave 20 times too much.
 
-6.6 Whole circuit stopped with the chopper running
---------------------------------------------------
+6.6 Whole circuit stops at a clock edge
+---------------------------------------
 
 With ch and chb from clkgen toggling OTA1's chopper, modulator_tt at tt
 stopped on a time step too small at a p2 edge, at 163 us with the first
-drawing and at 21 to 46 us after later changes. A 5 ns step limit, a 1e10 ohm
-or no node shunt, the trapezoidal method, and make-before-break at both
-choppers each still stopped between 19 and 46 us. The same circuit with the
-chopper held in its ch state ran through 80 us. The top cell now holds the
-chopper, so the whole-circuit rows run unchopped, and the item stands on the
-pending list.
+drawing of the chopper and at 21 to 46 us after later changes. A 5 ns step
+limit, a 1e10 ohm or no node shunt, the trapezoidal method, and
+make-before-break at both choppers each still stopped between 19 and 46 us.
+With the chopper held in one state, a run of 80 us at tt went through, but
+in the clean-clone run with the chopper held modulator_tt stopped at 84.5 us
+and four of the eight modulator_dc halves stopped between 11 and 101.5 us
+(ss_hot, ss_cold, ff_cold). So the chopper is not the only cause. The first
+cut ran through before the chopper, the divide-by-two stage, the larger
+comparator pair and the OTA1 current change, and the cause is not found
+yet. The top cell keeps the chopper running, and the three whole-circuit
+rows stand on the pending list.
 
 6.7 Output chopper left the fold nodes floating
 -----------------------------------------------
@@ -425,3 +430,28 @@ steps against the -0.0005 of a static chopper, with no drift when X = 0.
 Pairing each step over both chopper states and subtracting the input-free
 drift did not change it. The cause is not found yet, and the row stands on
 the pending list.
+
+6.9 First time step of the block benches
+----------------------------------------
+
+Block benches that start from a converged operating point still stopped at
+their first time step in some corners and mismatch samples ("timestep too
+small, initial timepoint"), and the corner that failed moved with the first
+step (0.5, 1, 2 or 3 ns), the node shunt and the bench's helper currents.
+Three changes removed the failures that were seen: the CMFB helper currents
+turn off at 21 ns instead of 1 ns, the comparator starts in reset for 4 ns
+instead of evaluating equal inputs, and its latch has a start state. The
+first step is 1 ns in int1_loop and 2 ns elsewhere. The cause was not
+pinned down, so a new corner or sample can still meet it.
+
+6.10 Noise bench compared device names as vectors
+-------------------------------------------------
+
+int1_noise skipped the chopped devices with ``if $device ne xmp1``, which
+ngspice reads as a vector expression. Every comparison failed with an error,
+so no device's flicker was counted as left by the chopper, the chopped total
+read 7.0e-11 V^2 at tt, and signoff voided the runs for the errors. The bench
+now sums separate lists of the chopped and the other devices. The chopped
+total is 1.39e-10 V^2 at tt and 1.88e-10 V^2 at ss_hot, above the project's
+1.6e-10 V^2, and the PMOS output sources and the boost amplifiers' pairs set
+most of it.

@@ -190,8 +190,9 @@ after the work on the chip's own bias and the chopper.
      - OTA1 is chopped. int1_noise gives every charge-held node a noiseless
        DC path, refers the noise across Cs1 to X - Y, reads flicker at 10 kHz
        and prints the in-band totals chopped and unchopped.
-     - int1_noise, held by the project row int1_noise_chopped. The sndr row
-       is not built yet and is on the pending list.
+     - int1_noise, held by the project row int1_noise_chopped, which is
+       missed at ss_hot (1.88e-10 against 1.6e-10 V^2) and stands on the
+       pending list. The sndr row is not built yet.
    * - F4
      - int1_loop read a failed operating point at ss_cold, mismatch samples
        stopped at the first operating point, and the hold row could not
@@ -200,8 +201,10 @@ after the work on the chip's own bias and the chopper.
      - A DC path for the first operating point, a start state for the CMFB
        control nodes, and holds that carry the transient. The bench prints the
        DC current of every closed hold and the step of the unheld inner nodes.
-     - int1_loop at every corner and in its mismatch samples, held by the
-       project rows int1_loop_hold_current and int1_loop_opp_hold.
+     - int1_loop at every corner, held by the project rows
+       int1_loop_hold_current and int1_loop_opp_hold. In the clean-clone run
+       58 of the 60 mismatch samples ran, and 2 stopped at their first time
+       step (pending list).
    * - F5
      - The benches were loaded by hand copies of the next stages.
      - minor
@@ -228,7 +231,7 @@ after the work on the chip's own bias and the chopper.
      - Fewer devices in integrator2, modulator_dc's two halves side by side,
        shorter block benches.
      - The per-bench CPU table in the README. The budget of 200 CPU minutes
-       is not met yet and is on the pending list.
+       and 40 minutes on 8 cores is not met and is on the pending list.
    * - F9
      - The README stated figures that no run made.
      - minor
@@ -240,7 +243,9 @@ after the work on the chip's own bias and the chopper.
      - blocker
      - Each booster senses its own cascode's source, behind the output
        chopper.
-     - int1_loop in both chopper states, printing the booster outputs.
+     - int1_loop in both chopper states, printing the booster outputs. The
+       top cell still holds the chopper in one state, because the
+       whole-circuit transient stops with it running (pending list).
    * - C2
      - The CPU budget was exceeded at the plan's own targets.
      - major
@@ -251,8 +256,12 @@ after the work on the chip's own bias and the chopper.
        budgets.
      - major
      - Output switches 8u/0.13u (W/L 62), input switches 5u/0.13u (W/L 38).
-     - int1_loop and int1_settle at every corner. The crossing runs are not
-       written yet and are on the pending list.
+       The output switches are driven by inverters of the opposite phase, so
+       they all conduct while ch and chb are both low and the fold nodes
+       never float.
+     - int1_loop and int1_settle at every corner. The crossing runs are
+       written (make crossings) but have not been run, and are on the pending
+       list.
    * - C4
      - The stretch's noise figure was wrong.
      - minor

@@ -27,11 +27,7 @@ xbias  vdd vss ibias1 ibias2 vcmi vocm bias
 xclk   vdd vss clk rst d db p1 p1d p1x p1y p2 p2d cmp ch chb clkgen
 
 * loop filter, OTA outputs wired to their feedback nodes
-* OTA1's chopper is held in its ch state here. With ch and chb from clkgen
-* toggling, the whole-circuit transient stopped on a time step too small at a
-* p2 edge after 20 to 46 us at tt, while the same circuit with the chopper
-* held ran through. The block benches run OTA1 chopped.
-xint1  vdd vss xp xn yp yn p1 p1d p1x p1y p2 p2d vdd vss rst vcmi vocm ibias1 x1p x1n x1p x1n integrator1
+xint1  vdd vss xp xn yp yn p1 p1d p1x p1y p2 p2d ch chb rst vcmi vocm ibias1 x1p x1n x1p x1n integrator1
 xint2  vdd vss x1p x1n p1 p1d p2 p2d rst vcmi vocm ibias2 x2p x2n x2p x2n integrator2
 xsum   vss x1p x1n x2p x2n p1 p2d vcmi vocm sp sn ffsum
 
