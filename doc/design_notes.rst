@@ -406,8 +406,8 @@ limit, a 1e10 ohm or no node shunt, the trapezoidal method, and
 make-before-break at both choppers each still stopped between 19 and 46 us.
 With the chopper held in one state, a run of 80 us at tt went through, but
 in the clean-clone run with the chopper held modulator_tt stopped at 84.5 us
-and four of the eight modulator_dc halves stopped between 11 and 101.5 us
-(ss_hot, ss_cold, ff_cold). So the chopper is not the only cause. The first
+and seven of the eight modulator_dc halves stopped between 11 and 198 us
+(only B = +0.5 at tt ran through). So the chopper is not the only cause. The first
 cut ran through before the chopper, the divide-by-two stage, the larger
 comparator pair and the OTA1 current change, and the cause is not found
 yet. The top cell keeps the chopper running, and the three whole-circuit

@@ -121,8 +121,8 @@ estimates from .noise, and int1_noise prints what they leave out.
 
 modulator_tt and modulator_dc did not complete. In the run above, with OTA1's
 chopper held, modulator_tt stopped on a time step too small at 84.5 us, and
-four of the eight modulator_dc halves stopped between 11 and 101.5 us
-(ss_hot, ss_cold, ff_cold). With the chopper running, as the final top cell
+seven of the eight modulator_dc halves stopped between 11 and 198 us
+(only B = +0.5 at tt ran through). With the chopper running, as the final top cell
 has it, modulator_tt stopped at 45.5 us in a separate run at tt. The mean
 supply power up to those stops was 125 uW at tt. dc_gain_every_corner,
 dc_code_typical and power stand on the pending list.
