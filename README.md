@@ -49,8 +49,9 @@ After a supply ramp, rst must stay high until the bias has started (30 us).
 
 ## 3. Results
 
-Every figure below comes from one clean-clone run of `.ci/run` (`signoff run`
-on both configurations) on commit 8a2c080, on the schematic netlists with
+Except where a note says otherwise, every figure below comes from one
+clean-clone run of `.ci/run` (`signoff run` on both configurations) on commit
+8a2c080, on the schematic netlists with
 estimated wire loads. That commit held OTA1's chopper in the top cell, which
 the block benches do not use, so the block figures are those of the final
 design. The whole-circuit benches did not complete (section 3.3).
