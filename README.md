@@ -124,7 +124,9 @@ modulator_tt and modulator_dc did not complete. In the run above, with OTA1's
 chopper held, modulator_tt stopped on a time step too small at 84.5 us, and
 seven of the eight modulator_dc halves stopped between 11 and 198 us
 (only B = +0.5 at tt ran through). With the chopper running, as the final top cell
-has it, modulator_tt stopped at 45.5 us in a separate run at tt. The mean
+has it, modulator_tt stopped at 45.5 us in a separate run at tt, and in a
+separate modulator_dc run at the four corners four halves stopped between
+9.5 and 45 us (tt, ss_cold, ff_cold) before that run was ended. The mean
 supply power up to those stops was 125 uW at tt. dc_gain_every_corner,
 dc_code_typical and power stand on the pending list.
 
