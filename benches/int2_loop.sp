@@ -15,8 +15,8 @@ vdd vdd 0 {vdd}
 vrst  rsts  0 pulse({vdd} 0 2.506u 1n 1n 1 2)
 rrst  rsts  rst  100
 
-* ibias1 goes into a copy of OTA1's bias diode (six 4u/2u units), so that the
-* bias cell works into the load it has on the chip.
+* ibias1 goes into a PMOS diode of six 4u/2u units, near OTA1's own bias
+* diode of eight, so that the bias cell works into a load like the chip's.
 xdiode1 ibias1 ibias1 vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=6
 
 * ----------------------------------------------------------------------------
