@@ -211,8 +211,8 @@ after the work on the chip's own bias and the chopper.
      - The int1 benches are loaded by integrator2, ffsum and the comparator,
        the int2 bench by ffsum and the comparator, and bias_start by both
        integrators and the clock generator.
-     - Every block bench. int2_loop still ends ibias1 in a copy of OTA1's
-       bias diode.
+     - Every block bench. int2_loop still ends ibias1 in a six-unit PMOS
+       diode of its own, near OTA1's eight-unit bias diode.
    * - F6
      - The OTA offset enters B as 2·Vos/(X + Y), so the worst sample at
        X + Y = 0.2 V was 2.8 times the limit.
