@@ -455,3 +455,35 @@ now sums separate lists of the chopped and the other devices. The chopped
 total is 1.39e-10 V^2 at tt and 1.88e-10 V^2 at ss_hot, above the project's
 1.6e-10 V^2, and the PMOS output sources and the boost amplifiers' pairs set
 most of it.
+
+7. Crossings
+============
+
+7.1 First crossing runs
+-----------------------
+
+``make -j8 crossings`` was run once on the final schematic. The crossings are
+ff at 1.08 V and 125 C (ff_hot_low), ss at 1.08 V and 125 C with bcs
+resistors (ss_hot_bcs_res), ss at 1.08 V and -40 C with bcs passives
+(ss_cold_bcs), and ff at 1.32 V and -40 C with wcs passives (ff_cold_wcs).
+The table gives the block figures that the locked and project rows bound.
+
+| Figure                        | ff_hot_low | ss_hot_bcs_res | ss_cold_bcs | ff_cold_wcs |
+|-------------------------------|------------|----------------|-------------|-------------|
+| int1_settle.t_ns              | 250.3      | 275.4          | 206.9       | 275.7       |
+| int2_loop.pm_deg              | 82.2       | 84.5           | 82.8        | 82.6        |
+| int2_loop.cmfb_pm_deg         | 70.8       | 68.8           | 69.3        | 70.2        |
+| int2_loop.out_cm_err_mv       | -17.3      | -2.8           | 12.1        | 17.1        |
+| int2_loop.hold_current_na     | 1.45       | 1.56           | 0.56        | 0.99        |
+| bias_start.t_us               | 7.97       | 8.36           | 8.71        | 8.40        |
+| comparator_decide.decide_margin_ns | 6.30  | 6.08           | 5.03        | 7.21        |
+| comparator_decide.chopper_errors   | 0     | 0              | 0           | no edge found |
+
+Every figure with a row is met except at ff_cold_wcs, where the
+comparator_decide run found no edge of ch or chb after reset, so the
+divide-by-two stage of clkgen did not toggle there, and the offset search
+found no crossing either. That case is not mended yet and stands on the
+pending list. integrator2's loop gain, which no row bounds, falls to
+41.7 dB at both hot crossings, and its settling reaches 406 ns at
+ss_hot_bcs_res. int1_loop was not run at the crossings, because int1_settle
+is integrator1's shortest bench.
