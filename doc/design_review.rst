@@ -259,9 +259,8 @@ after the work on the chip's own bias and the chopper.
        The output switches are driven by inverters of the opposite phase, so
        they all conduct while ch and chb are both low and the fold nodes
        never float.
-     - int1_loop and int1_settle at every corner. The crossing runs are
-       written (make crossings) but have not been run, and are on the pending
-       list.
+     - int1_loop and int1_settle at every corner, and int1_settle at the
+       four crossings (design notes, section 7).
    * - C4
      - The stretch's noise figure was wrong.
      - minor
