@@ -487,3 +487,8 @@ pending list. integrator2's loop gain, which no row bounds, falls to
 41.7 dB at both hot crossings, and its settling reaches 406 ns at
 ss_hot_bcs_res. int1_loop was not run at the crossings, because int1_settle
 is integrator1's shortest bench.
+
+The whole-circuit run (modulator_tt) stopped on a time step too small at
+203 us at ss_cold_bcs, as at the locked corners (section 6.6). At the other
+three crossings it was still running after 36 CPU minutes when the runs had
+to be ended, so no figure of it is recorded.
