@@ -6,8 +6,12 @@
 aucratio design notes
 =======================
 
-Each note records a failure met while designing the first cut, its cause and
-the fix. Figures are from schematic simulations.
+Each note records a failure met while designing, its cause and the fix.
+Figures are from the schematic. Unless a note names another run, each comes
+from ``signoff sim signoff/aucratio.toml BENCH --corner C`` of one bench at
+one corner (``--samples 0`` for nominal figures), and the section 6 and 7
+figures from the runs of the chopper and bias-cell work, the clean-clone
+``.ci/run`` on commit 8a2c080 and one ``make -j8 crossings``.
 
 1. Comparator and clock generator
 =================================
