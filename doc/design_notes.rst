@@ -486,8 +486,7 @@ The table gives the block figures that the locked and project rows bound.
 Every figure with a row is met except at ff_cold_wcs, where the
 comparator_decide run found no edge of ch or chb after reset, so the
 divide-by-two stage of clkgen did not toggle there, and the offset search
-found no crossing either. That case is not mended yet and stands on the
-pending list. integrator2's loop gain, which no row bounds, falls to
+found no crossing either. That case is mended in 7.2. integrator2's loop gain, which no row bounds, falls to
 41.7 dB at both hot crossings, and its settling reaches 406 ns at
 ss_hot_bcs_res. int1_loop was not run at the crossings, because int1_settle
 is integrator1's shortest bench.
@@ -496,3 +495,49 @@ The whole-circuit run (modulator_tt) stopped on a time step too small at
 203 us at ss_cold_bcs, as at the locked corners (section 6.6). At the other
 three crossings it was still running after 36 CPU minutes when the runs had
 to be ended, so no figure of it is recorded.
+
+7.2 Divider lost its state at ff_cold_wcs
+-----------------------------------------
+
+The first divide-by-two stage held its state in a NOR and inverter pair
+(x18, x19), wrote it in the gap through NMOS stacks against that pair, and
+kept its sample on last and lastb, which were held by charge outside p2. At
+ff_cold_wcs the pair changed state in p1 of the fifth cycle, 1.4 to 1.8 ns
+before p2 rose, and the bench found no edge after it. In that step no switch
+of the stage was on at either end, and none of its inputs moved, so a real
+circuit could not have flipped there. The flip is taken to be the Newton
+solution landing in the other state of the latch. The same deck, run by hand
+from signoff's run.sp with step limits of 50, 20, 10, 5, 3 and 2 ns, failed
+at every limit, and with trtol = 1 it passed. The stage alone, with the
+bench's phase loads, toggled at this crossing.
+
+The stage is now a static master-slave flip-flop of transmission gates and
+inverters. The master is open in p2 and holds togb, and the slave takes the
+master's output in the gap, so ch and chb still change only in the gap and
+rst still sets tog. Every latch node is driven by an inverter or gate in
+every phase, and none is held by charge. The switches load p2 and a2b with
+the same gate width as before. The stage has 20 devices against 14, because
+the gap needs its complement (x22). A first version with clocked inverters
+also passed at ff_cold_wcs, but it had 24 devices and eight stack nodes that
+float while their data device is off, so it was dropped. The flip-flop
+passed the hand-run deck at ff_cold_wcs with step limits of 50, 10 and 3 ns,
+and when the master opens, togb moves by at most 82 mV and ch by 0.8 mV.
+
+comparator_decide gave the following figures with the flip-flop, from
+``signoff sim signoff/aucratio.toml comparator_decide --corner
+tt,ss_hot,ss_cold,ff_cold --samples 0`` and from
+``make build/crossings/comparator_decide.C.log`` at each crossing C.
+
+| Corner         | chopper_errors | chopper_nonoverlap_ns | chopper_delay_ns | decide_margin_ns | clkgen_uw |
+|----------------|----------------|-----------------------|------------------|------------------|-----------|
+| tt             | 0              | 7.158                 | 0.481            | 6.03             | 4.74      |
+| ss_hot         | 0              | 9.076                 | 0.796            | 7.42             | 3.82      |
+| ss_cold        | 0              | 9.498                 | 0.916            | 7.44             | 3.62      |
+| ff_cold        | 0              | 5.732                 | 0.301            | 4.91             | 6.10      |
+| ff_hot_low     | 0              | 7.524                 | 0.432            | 6.30             | 4.90      |
+| ss_hot_bcs_res | 0              | 7.563                 | 0.793            | 6.08             | 3.78      |
+| ss_cold_bcs    | 0              | 6.761                 | 0.917            | 5.03             | 3.47      |
+| ff_cold_wcs    | 0              | 8.271                 | 0.300            | 7.21             | 6.68      |
+
+At tt the old stage gave 7.160 ns of non-overlap and 4.76 uW in the same
+deck, so the timing and the power are unchanged.

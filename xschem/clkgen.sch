@@ -278,136 +278,100 @@ C {lab_pin.sym} 200 3220 0 0 {name=l161 lab=rst}
 C {lab_pin.sym} 400 3220 0 1 {name=l162 lab=gap}
 T {high from the p2d fall to the p1 edge, never in rst} 340 3340 0 0 0.18 0.18 {layer=8}
 T {master latch, open in p2} 240 3400 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 3500 0 0 {name=M10p l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 3530 0 1 {name=l163 lab=k1}
-C {lab_pin.sym} 280 3500 0 0 {name=l164 lab=togb}
-C {lab_pin.sym} 320 3470 0 1 {name=l165 lab=vdd}
-C {lab_pin.sym} 320 3500 0 1 {name=l166 lab=vdd}
-T {master input, p/n 2.4} 340 3540 0 0 0.18 0.18 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 3500 0 0 {name=M11p l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3500 0 0 {name=M10n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 3530 0 1 {name=l163 lab=togb}
+C {lab_pin.sym} 280 3500 0 0 {name=l164 lab=p2}
+C {lab_pin.sym} 320 3470 0 1 {name=l165 lab=m}
+C {lab_pin.sym} 320 3500 0 1 {name=l166 lab=vss}
+T {minimum size, p2 load as before} 340 3540 0 0 0.18 0.18 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 3500 0 0 {name=M10p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 3530 0 1 {name=l167 lab=m}
 C {lab_pin.sym} 700 3500 0 0 {name=l168 lab=a2b}
-C {lab_pin.sym} 740 3470 0 1 {name=l169 lab=k1}
+C {lab_pin.sym} 740 3470 0 1 {name=l169 lab=togb}
 C {lab_pin.sym} 740 3500 0 1 {name=l170 lab=vdd}
-T {as M10p} 760 3540 0 0 0.18 0.18 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 3500 0 0 {name=M11n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1160 3530 0 1 {name=l171 lab=k2}
-C {lab_pin.sym} 1120 3500 0 0 {name=l172 lab=p2}
-C {lab_pin.sym} 1160 3470 0 1 {name=l173 lab=m}
-C {lab_pin.sym} 1160 3500 0 1 {name=l174 lab=vss}
-T {minimum size, p2 load as before} 1180 3540 0 0 0.18 0.18 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 3500 0 0 {name=M10n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 3530 0 1 {name=l175 lab=vss}
-C {lab_pin.sym} 1540 3500 0 0 {name=l176 lab=togb}
-C {lab_pin.sym} 1580 3470 0 1 {name=l177 lab=k2}
-C {lab_pin.sym} 1580 3500 0 1 {name=l178 lab=vss}
-T {as M11n} 1600 3540 0 0 0.18 0.18 {layer=8}
-C {clkgen_inv.sym} 300 3760 0 0 {name=x19}
-C {lab_pin.sym} 400 3700 0 1 {name=l179 lab=vdd}
-C {lab_pin.sym} 400 3720 0 1 {name=l180 lab=vss}
-C {lab_pin.sym} 200 3700 0 0 {name=l181 lab=m}
-C {lab_pin.sym} 400 3740 0 1 {name=l182 lab=mb}
-T {logic load only} 340 3840 0 0 0.18 0.18 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 3760 0 0 {name=M12p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 3790 0 1 {name=l183 lab=k3}
-C {lab_pin.sym} 700 3760 0 0 {name=l184 lab=mb}
-C {lab_pin.sym} 740 3730 0 1 {name=l185 lab=vdd}
+T {as M10n, a2b load as before} 760 3540 0 0 0.18 0.18 {layer=8}
+C {clkgen_inv.sym} 1140 3500 0 0 {name=x19}
+C {lab_pin.sym} 1240 3440 0 1 {name=l171 lab=vdd}
+C {lab_pin.sym} 1240 3460 0 1 {name=l172 lab=vss}
+C {lab_pin.sym} 1040 3440 0 0 {name=l173 lab=m}
+C {lab_pin.sym} 1240 3480 0 1 {name=l174 lab=mb}
+T {logic load only} 1180 3580 0 0 0.18 0.18 {layer=8}
+C {clkgen_inv.sym} 1560 3500 0 0 {name=x23}
+C {lab_pin.sym} 1660 3440 0 1 {name=l175 lab=vdd}
+C {lab_pin.sym} 1660 3460 0 1 {name=l176 lab=vss}
+C {lab_pin.sym} 1460 3440 0 0 {name=l177 lab=mb}
+C {lab_pin.sym} 1660 3480 0 1 {name=l178 lab=mf}
+T {logic load only} 1600 3580 0 0 0.18 0.18 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3760 0 0 {name=M11n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 3790 0 1 {name=l179 lab=mf}
+C {lab_pin.sym} 280 3760 0 0 {name=l180 lab=a2b}
+C {lab_pin.sym} 320 3730 0 1 {name=l181 lab=m}
+C {lab_pin.sym} 320 3760 0 1 {name=l182 lab=vss}
+T {feedback switch, minimum size} 340 3800 0 0 0.18 0.18 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 3760 0 0 {name=M11p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 3790 0 1 {name=l183 lab=m}
+C {lab_pin.sym} 700 3760 0 0 {name=l184 lab=p2}
+C {lab_pin.sym} 740 3730 0 1 {name=l185 lab=mf}
 C {lab_pin.sym} 740 3760 0 1 {name=l186 lab=vdd}
-T {feedback, minimum size} 760 3800 0 0 0.18 0.18 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 3760 0 0 {name=M13p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1160 3790 0 1 {name=l187 lab=m}
-C {lab_pin.sym} 1120 3760 0 0 {name=l188 lab=p2}
-C {lab_pin.sym} 1160 3730 0 1 {name=l189 lab=k3}
-C {lab_pin.sym} 1160 3760 0 1 {name=l190 lab=vdd}
-T {as M12p} 1180 3800 0 0 0.18 0.18 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 3760 0 0 {name=M13n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 3790 0 1 {name=l191 lab=k4}
-C {lab_pin.sym} 1540 3760 0 0 {name=l192 lab=a2b}
-C {lab_pin.sym} 1580 3730 0 1 {name=l193 lab=m}
-C {lab_pin.sym} 1580 3760 0 1 {name=l194 lab=vss}
-T {as M12p} 1600 3800 0 0 0.18 0.18 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 4020 0 0 {name=M12n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 4050 0 1 {name=l195 lab=vss}
-C {lab_pin.sym} 280 4020 0 0 {name=l196 lab=mb}
-C {lab_pin.sym} 320 3990 0 1 {name=l197 lab=k4}
-C {lab_pin.sym} 320 4020 0 1 {name=l198 lab=vss}
-T {as M12p} 340 4060 0 0 0.18 0.18 {layer=8}
-T {The master holds tog from p2 and the slave takes its complement in the gap. The two never overlap, so the loop cannot race. Each storage node is driven by one clocked inverter in every phase, and no latch input is a pass gate, so no node floats or shares charge.} 240 4140 0 0 0.18 0.18 {layer=8}
-T {slave latch, open in the gap} 240 4220 0 0 0.35 0.35 {}
-C {clkgen_inv.sym} 300 4320 0 0 {name=x22}
-C {lab_pin.sym} 400 4260 0 1 {name=l199 lab=vdd}
-C {lab_pin.sym} 400 4280 0 1 {name=l200 lab=vss}
-C {lab_pin.sym} 200 4260 0 0 {name=l201 lab=gap}
-C {lab_pin.sym} 400 4300 0 1 {name=l202 lab=gapb}
+T {as M11n} 760 3800 0 0 0.18 0.18 {layer=8}
+T {The master holds togb from p2 and the slave takes it in the gap. The two never overlap, so the loop cannot race. Each switch is driven by an inverter or gate output, so no latch node floats.} 240 3880 0 0 0.18 0.18 {layer=8}
+T {slave latch, open in the gap} 240 3960 0 0 0.35 0.35 {}
+C {clkgen_inv.sym} 300 4060 0 0 {name=x22}
+C {lab_pin.sym} 400 4000 0 1 {name=l187 lab=vdd}
+C {lab_pin.sym} 400 4020 0 1 {name=l188 lab=vss}
+C {lab_pin.sym} 200 4000 0 0 {name=l189 lab=gap}
+C {lab_pin.sym} 400 4040 0 1 {name=l190 lab=gapb}
+T {logic load only} 340 4140 0 0 0.18 0.18 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 4060 0 0 {name=M12n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 4090 0 1 {name=l191 lab=mf}
+C {lab_pin.sym} 700 4060 0 0 {name=l192 lab=gap}
+C {lab_pin.sym} 740 4030 0 1 {name=l193 lab=tog}
+C {lab_pin.sym} 740 4060 0 1 {name=l194 lab=vss}
+T {minimum size} 760 4100 0 0 0.18 0.18 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 4060 0 0 {name=M12p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1160 4090 0 1 {name=l195 lab=tog}
+C {lab_pin.sym} 1120 4060 0 0 {name=l196 lab=gapb}
+C {lab_pin.sym} 1160 4030 0 1 {name=l197 lab=mf}
+C {lab_pin.sym} 1160 4060 0 1 {name=l198 lab=vdd}
+T {as M12n} 1180 4100 0 0 0.18 0.18 {layer=8}
+C {clkgen_nor2.sym} 1560 4060 0 0 {name=x18}
+C {lab_pin.sym} 1660 4000 0 1 {name=l199 lab=vdd}
+C {lab_pin.sym} 1660 4020 0 1 {name=l200 lab=vss}
+C {lab_pin.sym} 1460 4000 0 0 {name=l201 lab=tog}
+C {lab_pin.sym} 1460 4020 0 0 {name=l202 lab=rst}
+C {lab_pin.sym} 1660 4040 0 1 {name=l203 lab=togb}
+T {rst sets tog and so ch} 1600 4140 0 0 0.18 0.18 {layer=8}
+C {clkgen_inv.sym} 300 4320 0 0 {name=x24}
+C {lab_pin.sym} 400 4260 0 1 {name=l204 lab=vdd}
+C {lab_pin.sym} 400 4280 0 1 {name=l205 lab=vss}
+C {lab_pin.sym} 200 4260 0 0 {name=l206 lab=togb}
+C {lab_pin.sym} 400 4300 0 1 {name=l207 lab=tf}
 T {logic load only} 340 4400 0 0 0.18 0.18 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 4320 0 0 {name=M14p l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 4350 0 1 {name=l203 lab=k5}
-C {lab_pin.sym} 700 4320 0 0 {name=l204 lab=m}
-C {lab_pin.sym} 740 4290 0 1 {name=l205 lab=vdd}
-C {lab_pin.sym} 740 4320 0 1 {name=l206 lab=vdd}
-T {slave input, p/n 2.4} 760 4360 0 0 0.18 0.18 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 4320 0 0 {name=M15p l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1160 4350 0 1 {name=l207 lab=tog}
-C {lab_pin.sym} 1120 4320 0 0 {name=l208 lab=gapb}
-C {lab_pin.sym} 1160 4290 0 1 {name=l209 lab=k5}
-C {lab_pin.sym} 1160 4320 0 1 {name=l210 lab=vdd}
-T {as M14p} 1180 4360 0 0 0.18 0.18 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 4320 0 0 {name=M15n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 4350 0 1 {name=l211 lab=k6}
-C {lab_pin.sym} 1540 4320 0 0 {name=l212 lab=gap}
-C {lab_pin.sym} 1580 4290 0 1 {name=l213 lab=tog}
-C {lab_pin.sym} 1580 4320 0 1 {name=l214 lab=vss}
-T {minimum size} 1600 4360 0 0 0.18 0.18 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 4580 0 0 {name=M14n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 4610 0 1 {name=l215 lab=vss}
-C {lab_pin.sym} 280 4580 0 0 {name=l216 lab=m}
-C {lab_pin.sym} 320 4550 0 1 {name=l217 lab=k6}
-C {lab_pin.sym} 320 4580 0 1 {name=l218 lab=vss}
-T {as M15n} 340 4620 0 0 0.18 0.18 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 4580 0 0 {name=M16p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 4610 0 1 {name=l219 lab=k7}
-C {lab_pin.sym} 700 4580 0 0 {name=l220 lab=togb}
-C {lab_pin.sym} 740 4550 0 1 {name=l221 lab=vdd}
-C {lab_pin.sym} 740 4580 0 1 {name=l222 lab=vdd}
-T {feedback, minimum size} 760 4620 0 0 0.18 0.18 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 4580 0 0 {name=M17p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1160 4610 0 1 {name=l223 lab=tog}
-C {lab_pin.sym} 1120 4580 0 0 {name=l224 lab=gap}
-C {lab_pin.sym} 1160 4550 0 1 {name=l225 lab=k7}
-C {lab_pin.sym} 1160 4580 0 1 {name=l226 lab=vdd}
-T {as M16p} 1180 4620 0 0 0.18 0.18 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 4580 0 0 {name=M17n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 4610 0 1 {name=l227 lab=k8}
-C {lab_pin.sym} 1540 4580 0 0 {name=l228 lab=gapb}
-C {lab_pin.sym} 1580 4550 0 1 {name=l229 lab=tog}
-C {lab_pin.sym} 1580 4580 0 1 {name=l230 lab=vss}
-T {as M16p} 1600 4620 0 0 0.18 0.18 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 4840 0 0 {name=M16n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 4870 0 1 {name=l231 lab=vss}
-C {lab_pin.sym} 280 4840 0 0 {name=l232 lab=togb}
-C {lab_pin.sym} 320 4810 0 1 {name=l233 lab=k8}
-C {lab_pin.sym} 320 4840 0 1 {name=l234 lab=vss}
-T {as M16p} 340 4880 0 0 0.18 0.18 {layer=8}
-C {clkgen_nor2.sym} 720 4840 0 0 {name=x18}
-C {lab_pin.sym} 820 4780 0 1 {name=l235 lab=vdd}
-C {lab_pin.sym} 820 4800 0 1 {name=l236 lab=vss}
-C {lab_pin.sym} 620 4780 0 0 {name=l237 lab=tog}
-C {lab_pin.sym} 620 4800 0 0 {name=l238 lab=rst}
-C {lab_pin.sym} 820 4820 0 1 {name=l239 lab=togb}
-T {rst sets tog and so ch} 760 4920 0 0 0.18 0.18 {layer=8}
-T {chopper phase outputs} 240 4980 0 0 0.35 0.35 {}
-C {clkgen_nor2.sym} 300 5080 0 0 {name=x20}
-C {lab_pin.sym} 400 5020 0 1 {name=l240 lab=vdd}
-C {lab_pin.sym} 400 5040 0 1 {name=l241 lab=vss}
-C {lab_pin.sym} 200 5020 0 0 {name=l242 lab=togb}
-C {lab_pin.sym} 200 5040 0 0 {name=l243 lab=gap}
-C {lab_pin.sym} 400 5060 0 1 {name=l244 lab=ch}
-T {80 fF of chopper gates} 340 5160 0 0 0.18 0.18 {layer=8}
-C {clkgen_nor2.sym} 720 5080 0 0 {name=x21}
-C {lab_pin.sym} 820 5020 0 1 {name=l245 lab=vdd}
-C {lab_pin.sym} 820 5040 0 1 {name=l246 lab=vss}
-C {lab_pin.sym} 620 5020 0 0 {name=l247 lab=tog}
-C {lab_pin.sym} 620 5040 0 0 {name=l248 lab=gap}
-C {lab_pin.sym} 820 5060 0 1 {name=l249 lab=chb}
-T {as x20} 760 5160 0 0 0.18 0.18 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 4320 0 0 {name=M13n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 4350 0 1 {name=l208 lab=tf}
+C {lab_pin.sym} 700 4320 0 0 {name=l209 lab=gapb}
+C {lab_pin.sym} 740 4290 0 1 {name=l210 lab=tog}
+C {lab_pin.sym} 740 4320 0 1 {name=l211 lab=vss}
+T {feedback switch, minimum size} 760 4360 0 0 0.18 0.18 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 4320 0 0 {name=M13p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1160 4350 0 1 {name=l212 lab=tog}
+C {lab_pin.sym} 1120 4320 0 0 {name=l213 lab=gap}
+C {lab_pin.sym} 1160 4290 0 1 {name=l214 lab=tf}
+C {lab_pin.sym} 1160 4320 0 1 {name=l215 lab=vdd}
+T {as M13n} 1180 4360 0 0 0.18 0.18 {layer=8}
+T {chopper phase outputs} 240 4460 0 0 0.35 0.35 {}
+C {clkgen_nor2.sym} 300 4560 0 0 {name=x20}
+C {lab_pin.sym} 400 4500 0 1 {name=l216 lab=vdd}
+C {lab_pin.sym} 400 4520 0 1 {name=l217 lab=vss}
+C {lab_pin.sym} 200 4500 0 0 {name=l218 lab=togb}
+C {lab_pin.sym} 200 4520 0 0 {name=l219 lab=gap}
+C {lab_pin.sym} 400 4540 0 1 {name=l220 lab=ch}
+T {80 fF of chopper gates} 340 4640 0 0 0.18 0.18 {layer=8}
+C {clkgen_nor2.sym} 720 4560 0 0 {name=x21}
+C {lab_pin.sym} 820 4500 0 1 {name=l221 lab=vdd}
+C {lab_pin.sym} 820 4520 0 1 {name=l222 lab=vss}
+C {lab_pin.sym} 620 4500 0 0 {name=l223 lab=tog}
+C {lab_pin.sym} 620 4520 0 0 {name=l224 lab=gap}
+C {lab_pin.sym} 820 4540 0 1 {name=l225 lab=chb}
+T {as x20} 760 4640 0 0 0.18 0.18 {layer=8}
 T {as, ad, ps and pd are left at 0, so the kit model derives them from w and ng} -420 -120 0 0 0.2 0.2 {layer=8}
