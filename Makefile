@@ -12,7 +12,7 @@ SCHEMS   := $(wildcard xschem/*.sch xschem/*.sym)
 CONFIGS  := $(wildcard signoff/*.toml)
 PYTHON   ?= python3
 
-.PHONY: all netlist convert test signoff pytest crossings powerup clean
+.PHONY: all netlist convert test signoff pytest crossings powerup layout layout-png clean
 
 all: netlist convert
 
@@ -53,6 +53,27 @@ signoff: netlist
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || status=1; \
 	done; exit $$status
+
+# ----------------------------------------------------------------------------
+# Layout of integrator1
+# ----------------------------------------------------------------------------
+
+MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+PYTHON_EXE ?= python3
+
+# Magic would reuse stale cells of an earlier run, so the folder starts empty.
+layout: build/layout/integrator1.gds
+
+build/layout/integrator1.gds: layout/integrator1.tcl layout/rhigh_layers.py
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && LAYOUT_DIR=. magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../layout/integrator1.tcl > magic.log 2>&1 < /dev/null
+	@if grep -qE '^Error|error parsing|I/O error' build/layout/magic.log; then \
+	    grep -E '^Error|error parsing|I/O error' build/layout/magic.log; rm -f $@; exit 1; fi
+	$(PYTHON_EXE) layout/rhigh_layers.py $@
+
+layout-png: build/layout/integrator1.gds
+	$(PYTHON_EXE) layout/picture.py $< doc/integrator1_layout.png
 
 # ----------------------------------------------------------------------------
 # Runs outside CI, recorded in doc/design_notes.rst

@@ -1,0 +1,648 @@
+# ----------------------------------------------------------------------------
+# integrator1.tcl   first integrator drawn in Magic
+# ----------------------------------------------------------------------------
+
+# ----------------------------------------------------------------------------
+# Device sizes
+# ----------------------------------------------------------------------------
+
+# name      W (um)   L (um)  ng   m
+array set size {
+    MPR     {4       2       1    8}
+    MPT     {4       2       1    28}
+    MP1     {140     1.5     14   1}
+    MP2     {140     1.5     14   1}
+    MN1     {44      4       22   1}
+    MN2     {44      4       22   1}
+    MNC1    {32      1       4    1}
+    MNC2    {32      1       4    1}
+    MPC1    {32      2       8    1}
+    MPC2    {32      2       8    1}
+    MPS1    {4       2       1    8}
+    MPS2    {4       2       1    8}
+    MPA     {4       2       1    2}
+    MNAC    {24      3       4    1}
+    MNA     {3.7     4       2    1}
+    MPB     {4       2       1    1}
+    MNB     {1       6       1    1}
+    MPCT    {4       2       1    2}
+    MPCB    {0.5     2       1    1}
+    MNCB    {2       10      1    1}
+    MBTA    {2       2       1    4}
+    MBTB    {2       2       1    4}
+    MBIA    {4       1       1    1}
+    MBIB    {4       1       1    1}
+    MBRA    {4       1       1    1}
+    MBRB    {4       1       1    1}
+    MBMA    {2       2       1    1}
+    MBMB    {2       2       1    1}
+    MBDA    {2       2       1    1}
+    MBDB    {2       2       1    1}
+    MCI     {5       0.13    1    1}
+    MCO     {8       0.13    1    1}
+    MIP     {2       0.13    1    1}
+    MIN     {1       0.13    1    1}
+    MX      {5       0.25    1    1}
+    MR      {5       0.25    1    1}
+    MT      {2       1       1    1}
+    MS      {6       1       1    1}
+    MRO     {4       1       1    1}
+    MRI     {2       1       1    1}
+    MSC     {1       1       1    1}
+}
+
+# name      side (um)
+array set capside {
+    unit    31.625
+    CMX     45
+    CC      18.3
+    CS      14.1
+}
+
+# name      W (um)   L (um)
+array set ressize {
+    RA      {1       176}
+}
+
+proc W {name}  { lindex $::size($name) 0 }
+proc L {name}  { lindex $::size($name) 1 }
+proc NG {name} { lindex $::size($name) 2 }
+proc M {name}  { lindex $::size($name) 3 }
+proc finger {name} { expr {[W $name] / [NG $name]} }
+proc fingers {name} { expr {[NG $name] * [M $name]} }
+
+# ----------------------------------------------------------------------------
+# Band of horizontal Metal4 tracks, one a net
+# ----------------------------------------------------------------------------
+
+set tracks {
+    vdd vss ibias tail ya yb vbn vcn pm bta btb vcp op on xa xb ga gb sa sb
+    gba gbb bda bdb na cmc ch chb ocha ochb sump sumn tp tn ap an xp xn yp yn
+    p1x p1y p2d vcmx vcmi p1 p2 rst fp fn vocm ctap ctan cbap cban p1d
+}
+
+set ports {vdd vss xp xn yp yn p1 p1d p1x p1y p2 p2d ch chb rst vcmi vocm ibias op on fp fn}
+
+# ----------------------------------------------------------------------------
+# Drawing helpers
+# ----------------------------------------------------------------------------
+
+proc g {v} { format %.3f [expr {round($v / 0.005) * 0.005}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    paint $layer
+}
+
+proc square {layer x y half} { rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] }
+
+set band0    0
+set pitch4   0.8
+set stubs    {}
+set reach    [dict create]
+
+proc tracky {net} {
+    set index [lsearch -exact $::tracks $net]
+    if {$index < 0} { error "no track for $net" }
+    expr {$::band0 + 0.6 + $index * $::pitch4}
+}
+
+proc reach {net x} {
+    if {[dict exists $::reach $net]} {
+        lassign [dict get $::reach $net] lo hi
+        dict set ::reach $net [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+    } else {
+        dict set ::reach $net [list $x $x]
+    }
+}
+
+# A stub may not run beside another stub, so each is checked against those drawn.
+proc free {net x y1 y2} {
+    foreach one $::stubs {
+        lassign $one other sx sy1 sy2
+        if {$other eq $net && abs($sx - $x) < 0.001} continue
+        if {abs($sx - $x) < 0.55 && $y1 < $sy2 + 0.8 && $y2 > $sy1 - 0.8} { return 0 }
+    }
+    return 1
+}
+
+# Metal3 from a point down or up to the net's track
+proc drop {net x y {via2 1}} {
+    set ty [tracky $net]
+    set y1 [expr {min($y, $ty) - 0.25}]
+    set y2 [expr {max($y, $ty) + 0.25}]
+    if {$via2} { square via2 $x $y 0.1 }
+    rect m3 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+    square via3 $x $ty 0.1
+    lappend ::stubs [list $net $x $y1 $y2]
+    reach $net $x
+}
+
+# First free place on a Metal2 rail from x1 to x2, which is lengthened to reach
+# it where the rail is too crowded.
+proc stub {net x1 x2 y} {
+    set ty [tracky $net]
+    set candidates {}
+    for {set x [expr {$x1 + 0.25}]} {$x <= $x2 - 0.25} {set x [expr {$x + 0.05}]} { lappend candidates $x }
+    for {set d 0.05} {$d <= 2.2} {set d [expr {$d + 0.05}]} {
+        lappend candidates [expr {$x2 - 0.25 + $d}] [expr {$x1 + 0.25 - $d}]
+    }
+    foreach x $candidates {
+        if {[free $net $x [expr {min($y, $ty)}] [expr {max($y, $ty)}]]} {
+            rect m2 [expr {min($x1, $x - 0.25)}] [expr {$y - 0.2}] [expr {max($x2, $x + 0.25)}] [expr {$y + 0.2}]
+            drop $net $x $y
+            return $x
+        }
+    }
+    error "no room for a stub of $net between $x1 and $x2"
+}
+
+# ----------------------------------------------------------------------------
+# Transistor row
+# ----------------------------------------------------------------------------
+
+# One active strip. gates holds a letter a finger: a (bar below), b (bar above)
+# or d (dummy tied to both sides). slots maps each net to a rail, b0 b1 .. below
+# and t0 t1 .. above. Returns the x of the row's right end.
+proc row {kind x0 y0 wf l gates diffs slots gatea gateb bulk} {
+    set sd 0.40
+    set nf [string length $gates]
+    if {[llength $diffs] != $nf + 1} { error "row at $x0: $nf fingers and [llength $diffs] diffusions" }
+    if {$kind eq "n"} {
+        lassign {ndiff ndc nmos psd psc} diff cont gate tapdiff tapcont
+    } else {
+        lassign {pdiff pdc pmos nsd nsc} diff cont gate tapdiff tapcont
+    }
+    set xa [expr {$x0 + $nf * ($sd + $l) + $sd}]
+    set top [expr {$y0 + $wf}]
+
+    # Rails
+    set below 0
+    set above 0
+    foreach {net slot} $slots {
+        set side [string index $slot 0]
+        set k [string range $slot 1 end]
+        if {$side eq "b"} {
+            set railtop [expr {$y0 - 1.51 - $k * 0.75}]
+            set rail($net) [list [expr {$railtop - 0.4}] $railtop]
+            set below [expr {max($below, $k + 1)}]
+        } else {
+            set railbot [expr {$top + 1.51 + $k * 0.75}]
+            set rail($net) [list $railbot [expr {$railbot + 0.4}]]
+            set above [expr {max($above, $k + 1)}]
+        }
+    }
+
+    # Active and gates
+    rect $diff $x0 $y0 $xa $top
+    for {set i 0} {$i < $nf} {incr i} {
+        set gx [expr {$x0 + $sd + $i * ($sd + $l)}]
+        set kindof [string index $gates $i]
+        set lo [expr {$y0 - 0.18}]
+        set hi [expr {$top + 0.18}]
+        if {$kindof eq "a"} { set lo [expr {$y0 - 0.80}] }
+        if {$kindof eq "b"} { set hi [expr {$top + 0.80}] }
+        if {$kindof eq "d"} { set hi [expr {$top + 0.38}] }
+        rect poly $gx $lo [expr {$gx + $l}] $hi
+        rect $gate $gx $y0 [expr {$gx + $l}] $top
+        if {$kindof eq "d"} {
+            rect pc [expr {$gx + 0.07}] [expr {$top + 0.15}] [expr {$gx + $l - 0.07}] [expr {$top + 0.31}]
+            set dx [expr {$gx - $sd}]
+            rect m1 [expr {$dx + 0.07}] [expr {$top + 0.10}] [expr {$gx + $l + 0.33}] [expr {$top + 0.36}]
+        }
+    }
+
+    # Gate bars with their pads at the row ends
+    foreach {letter net} [list a $gatea b $gateb] {
+        set first [string first $letter $gates]
+        if {$first < 0} continue
+        set last [string last $letter $gates]
+        set fx [expr {$x0 + $sd + $first * ($sd + $l)}]
+        set lx [expr {$x0 + $sd + $last * ($sd + $l) + $l}]
+        if {$letter eq "a"} {
+            set yc [expr {$y0 - 0.98}]
+            rect poly [expr {$x0 - 1.0}] [expr {$yc - 0.18}] $lx [expr {$yc + 0.18}]
+            set px [expr {$x0 - 0.7}]
+        } else {
+            set yc [expr {$top + 0.98}]
+            rect poly $fx [expr {$yc - 0.18}] [expr {$xa + 1.0}] [expr {$yc + 0.18}]
+            set px [expr {$xa + 0.7}]
+        }
+        rect pc [expr {$px - 0.2}] [expr {$yc - 0.08}] [expr {$px + 0.2}] [expr {$yc + 0.08}]
+        rect m1 [expr {$px - 0.25}] [expr {$yc - 0.18}] [expr {$px + 0.25}] [expr {$yc + 0.18}]
+        square via1 $px $yc 0.1
+        square m2 $px $yc 0.25
+        stub $net [expr {$px - 0.25}] [expr {$px + 0.25}] $yc
+    }
+
+    # Contacts and Metal1 columns
+    for {set i 0} {$i <= $nf} {incr i} {
+        set dx [expr {$x0 + $i * ($sd + $l)}]
+        set net [lindex $diffs $i]
+        rect $cont [expr {$dx + 0.12}] [expr {$y0 + 0.07}] [expr {$dx + 0.28}] [expr {$top - 0.07}]
+        set lo [expr {$y0 + 0.02}]
+        set hi [expr {$top - 0.02}]
+        if {[string index $gates [expr {$i - 1}]] eq "d" || [string index $gates $i] eq "d"} {
+            set hi [expr {$top + 0.36}]
+        }
+        if {[info exists rail($net)]} {
+            lassign $rail($net) r1 r2
+            set rc [expr {($r1 + $r2) / 2}]
+            set lo [expr {min($lo, $rc - 0.15)}]
+            set hi [expr {max($hi, $rc + 0.15)}]
+            square via1 [expr {$dx + 0.2}] $rc 0.1
+            lappend span($net) [expr {$dx + 0.2}]
+        }
+        rect m1 [expr {$dx + 0.07}] $lo [expr {$dx + 0.33}] $hi
+    }
+
+    # Rail segments, each with its stub to the band
+    foreach {net slot} $slots {
+        lassign $rail($net) r1 r2
+        set xs [lsort -real $span($net)]
+        set s1 [expr {[lindex $xs 0] - 0.2}]
+        set s2 [expr {[lindex $xs end] + 0.2}]
+        if {$s2 - $s1 < 1.2} { set s2 [expr {$s1 + 1.2}] }
+        rect m2 $s1 $r1 $s2 $r2
+        stub $net $s1 $s2 [expr {($r1 + $r2) / 2}]
+    }
+
+    # Tap strip below the lowest rail
+    set ty [expr {$y0 - 1.51 - $below * 0.75 - 0.35}]
+    rect $tapdiff [expr {$x0 - 0.3}] [expr {$ty - 0.6}] [expr {$xa + 0.3}] $ty
+    rect $tapcont [expr {$x0 - 0.2}] [expr {$ty - 0.38}] [expr {$xa + 0.2}] [expr {$ty - 0.22}]
+    rect m1 [expr {$x0 - 0.25}] [expr {$ty - 0.5}] [expr {$xa + 0.25}] [expr {$ty - 0.1}]
+    set tc [expr {$ty - 0.3}]
+    for {set x [expr {$x0 + 0.2}]} {$x < $xa - 0.2} {set x [expr {$x + 2.0}]} { square via1 $x $tc 0.1 }
+    rect m2 [expr {$x0 - 0.25}] [expr {$tc - 0.2}] [expr {$xa + 0.25}] [expr {$tc + 0.2}]
+    stub $bulk [expr {$x0 - 0.25}] [expr {$xa + 0.25}] $tc
+
+    set ::lastrow [list $x0 [expr {$ty - 0.6}] $xa [expr {$top + 1.51 + $above * 0.75}]]
+    return [expr {$xa + 1.0}]
+}
+
+# One device or a group of m copies side by side: S D S D ..
+proc device {kind x0 y0 name s d g bulk} {
+    set nf [fingers $name]
+    set diffs {}
+    for {set i 0} {$i <= $nf} {incr i} { lappend diffs [expr {$i % 2 ? $d : $s}] }
+    row $kind $x0 $y0 [finger $name] [L $name] [string repeat a $nf] $diffs [list $s b0 $d b1] $g {} $bulk
+}
+
+# n-well around the last row, grown to cover the gate pads too
+proc well {{grow 0.6}} {
+    lassign $::lastrow x1 y1 x2 y2
+    rect nwell [expr {$x1 - $grow - 1.0}] [expr {$y1 - $grow}] [expr {$x2 + $grow + 1.0}] [expr {$y2 + $grow}]
+}
+
+# ----------------------------------------------------------------------------
+# Start
+# ----------------------------------------------------------------------------
+
+drc off
+snap internal
+load integrator1 -silent
+select top cell
+erase *
+
+set gap 5.0
+
+# ----------------------------------------------------------------------------
+# NMOS line, below the band
+# ----------------------------------------------------------------------------
+
+set ny 4.0
+set ytop [expr {$band0 - 8.0}]
+set x 0.0
+
+# Sink pair, four rows of units in common centroid, dummy at each end
+set wf [expr {[finger MN1] / 2.0}]
+set units [expr {[fingers MN1]}]
+set perrow [expr {$units * 2 / 4}]
+set rowpitch 8.0
+set blocky [expr {$ytop - 4 * $rowpitch}]
+foreach r {0 1 2 3} {
+    set first [expr {$r == 0 || $r == 3 ? "a" : "b"}]
+    set diffs {vss vss}
+    set gates d
+    for {set u 0} {$u < $perrow} {incr u} {
+        set side [expr {($u % 2 == 0) == ($first eq "a") ? "xa" : "xb"}]
+        lappend diffs $side vss
+        append gates aa
+    }
+    lappend diffs vss
+    append gates d
+    set xend [row n $x [expr {$blocky + $r * $rowpitch + 2.6}] $wf [L MN1] $gates $diffs {vss b0 xa b1 xb t0} cmc {} vss]
+}
+set x [expr {$xend + $gap}]
+set ny [expr {$blocky + 2.6}]
+
+set x [expr {[device n $x $ny MNC1 sa op gba vss] + $gap}]
+set x [expr {[device n $x $ny MNC2 sb on gbb vss] + $gap}]
+set x [expr {[device n $x $ny MNAC na vbn vcn vss] + $gap}]
+set x [expr {[device n $x $ny MNA vss na vbn vss] + $gap}]
+set x [expr {[device n $x $ny MNB vss vcn vcn vss] + $gap}]
+set x [expr {[device n $x $ny MNCB vss vcp vbn vss] + $gap}]
+
+# Booster mirrors
+set x [expr {[row n $x $ny [W MBMA] [L MBMA] aa {gba vss bda} {vss b0 gba b1 bda b2} bda {} vss] + $gap}]
+set x [expr {[row n $x $ny [W MBMB] [L MBMB] aa {gbb vss bdb} {vss b0 gbb b1 bdb b2} bdb {} vss] + $gap}]
+
+# Choppers and their inverters
+set x [expr {[row n $x $ny [W MCI] [L MCI] ab {ga sump gb} {ga b0 sump b1 gb b2} ch chb vss] + $gap}]
+set x [expr {[row n $x $ny [W MCI] [L MCI] ab {gb sumn ga} {gb b0 sumn b1 ga b2} ch chb vss] + $gap}]
+set x [expr {[row n $x $ny [W MCO] [L MCO] ab {sa xa sb} {sa b0 xa b1 sb b2} ocha ochb vss] + $gap}]
+set x [expr {[row n $x $ny [W MCO] [L MCO] ab {sb xb sa} {sb b0 xb b1 sa b2} ocha ochb vss] + $gap}]
+set x [expr {[row n $x $ny [W MIN] [L MIN] ab {ocha vss ochb} {vss b0 ocha b1 ochb b2} chb ch vss] + $gap}]
+
+# Sampling, reset and transfer switches
+set x [expr {[row n $x $ny [W MX] [L MX] ab {xp ap yn} {xp b0 ap b1 yn b2} p1x p1y vss] + $gap}]
+set x [expr {[row n $x $ny [W MX] [L MX] ab {xn an yp} {xn b0 an b1 yp b2} p1x p1y vss] + $gap}]
+set x [expr {[row n $x $ny [W MR] [L MR] aa {ap vcmx an} {ap b0 vcmx b1 an b2} p2d {} vss] + $gap}]
+set x [expr {[row n $x $ny [W MT] [L MT] aa {tp vcmi tn} {tp b0 vcmi b1 tn b2} p1 {} vss] + $gap}]
+set x [expr {[row n $x $ny [W MS] [L MS] a {tp sump} {tp b0 sump b1} p2 {} vss] + $gap}]
+set x [expr {[row n $x $ny [W MS] [L MS] a {tn sumn} {tn b0 sumn b1} p2 {} vss] + $gap}]
+set x [expr {[row n $x $ny [W MRO] [L MRO] a {op on} {op b0 on b1} rst {} vss] + $gap}]
+set x [expr {[row n $x $ny [W MRI] [L MRI] aa {sump vcmi sumn} {sump b0 vcmi b1 sumn b2} rst {} vss] + $gap}]
+
+# Common-mode feedback switches
+set x [expr {[row n $x $ny [W MSC] [L MSC] aa {ctap vbn ctan} {ctap b0 vbn b1 ctan b2} p2 {} vss] + $gap}]
+set x [expr {[row n $x $ny [W MSC] [L MSC] aa {cbap vocm cban} {cbap b0 vocm b1 cban b2} p2 {} vss] + $gap}]
+set x [expr {[row n $x $ny [W MSC] [L MSC] aa {ctap cmc ctan} {ctap b0 cmc b1 ctan b2} p1 {} vss] + $gap}]
+set x [expr {[row n $x $ny [W MSC] [L MSC] a {cbap fp} {cbap b0 fp b1} p1 {} vss] + $gap}]
+set x [expr {[row n $x $ny [W MSC] [L MSC] a {cban fn} {cban b0 fn b1} p1 {} vss] + $gap}]
+set nright $x
+
+# ----------------------------------------------------------------------------
+# PMOS line, above the band
+# ----------------------------------------------------------------------------
+
+set py [expr {$band0 + [llength $tracks] * $pitch4 + 8.0}]
+set x 0.0
+
+# Bias mirror, one row on ibias
+set diffs vdd
+set gates ""
+foreach {name drain} {MPS1 ya MPR ibias MPT tail MPA vbn MPCT pm MPS2 yb MPB vcn} {
+    for {set i 0} {$i < [fingers $name]} {incr i} {
+        lappend diffs [expr {$i % 2 ? "vdd" : $drain}]
+        append gates a
+    }
+}
+set x [row p $x [expr {$py + 4.0}] [finger MPR] [L MPR] $gates $diffs \
+    {vdd b0 ya b1 ibias b1 tail b1 vbn b1 pm b1 yb b1 vcn b1} ibias {} vdd]
+well
+set x [expr {$x + $gap + 2.0}]
+
+# Booster tails
+set diffs vdd
+set gates ""
+foreach {name drain} {MBTA bta MBTB btb} {
+    for {set i 0} {$i < [fingers $name]} {incr i} {
+        lappend diffs [expr {$i % 2 ? "vdd" : $drain}]
+        append gates a
+    }
+}
+set x [row p $x [expr {$py + 4.0}] [finger MBTA] [L MBTA] $gates $diffs {vdd b0 bta b1 btb b1} ibias {} vdd]
+well
+set x [expr {$x + $gap + 2.0}]
+
+set x [device p $x [expr {$py + 4.0}] MPC1 ya op vcp vdd]
+well
+set x [expr {$x + $gap + 2.0}]
+set x [device p $x [expr {$py + 4.0}] MPC2 yb on vcp vdd]
+well
+set x [expr {$x + $gap + 2.0}]
+set x [device p $x [expr {$py + 4.0}] MPCB pm vcp vcp vdd]
+well
+set x [expr {$x + $gap + 2.0}]
+set x [row p $x [expr {$py + 4.0}] [W MIP] [L MIP] ab {ocha vdd ochb} {vdd b0 ocha b1 ochb b2} chb ch vdd]
+well
+set x [expr {$x + $gap + 4.0}]
+
+# Booster inputs, each pair in its own well
+set x [row p $x [expr {$py + 4.0}] [W MBIA] [L MBIA] ab {gba bta bda} {bta b0 gba b1 bda b2} sa na bta]
+well
+set x [expr {$x + $gap + 4.0}]
+set x [row p $x [expr {$py + 4.0}] [W MBIB] [L MBIB] ab {gbb btb bdb} {btb b0 gbb b1 bdb b2} sb na btb]
+well
+set x [expr {$x + $gap + 4.0}]
+
+# Input pair, two rows of units in common centroid, in the tail well
+set wf [expr {[finger MP1] / 2.0}]
+set perrow [fingers MP1]
+set rowpitch 12.0
+set x1 $x
+foreach r {0 1} {
+    set first [expr {$r == 0 ? "a" : "b"}]
+    set diffs {tail tail}
+    set gates d
+    for {set u 0} {$u < $perrow} {incr u} {
+        set isa [expr {($u % 2 == 0) == ($first eq "a")}]
+        lappend diffs [expr {$isa ? "xa" : "xb"}] tail
+        append gates [expr {$isa ? "aa" : "bb"}]
+    }
+    lappend diffs tail
+    append gates d
+    set xend [row p $x [expr {$py + 4.0 + $r * $rowpitch}] $wf [L MP1] $gates $diffs {tail b0 xa b1 xb t0} ga gb tail]
+    if {$r == 0} { set y1 [lindex $lastrow 1] }
+}
+rect nwell [expr {$x1 - 2.2}] [expr {$y1 - 0.6}] [expr {$xend + 1.2}] [expr {[lindex $lastrow 3] + 0.6}]
+set pright $xend
+
+# ----------------------------------------------------------------------------
+# Capacitors
+# ----------------------------------------------------------------------------
+
+# MIM unit: Metal5 bottom plate, TopMetal1 top plate over the contact field.
+# The contact field is inset 0.85 um so that TopMetal1 stays under 30 um and
+# needs no slots.
+proc mim {x y w h} {
+    rect m5 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + $w + 0.6}] [expr {$y + $h + 0.6}]
+    rect mimcap $x $y [expr {$x + $w}] [expr {$y + $h}]
+    rect mimcc [expr {$x + 0.85}] [expr {$y + 0.85}] [expr {$x + $w - 0.85}] [expr {$y + $h - 0.85}]
+}
+
+# Metal5 to Metal3, with the Metal3 running on to the net's track
+proc lift {net x y} {
+    square m5 $x $y 0.3
+    square via4 $x $y 0.1
+    square m4 $x $y 0.3
+    square via3 $x $y 0.1
+    drop $net $x $y 0
+}
+
+# TopMetal1 to Metal5
+proc down {x y} {
+    square m6 $x $y 1.2
+    square via5 $x $y 0.31
+    square m5 $x $y 0.6
+}
+
+# Sampling and integrating capacitors: 28 equal units in common centroid.
+# Columns 0 to 6, rows 0 to 3; P is Ci1P, N is Ci1N, p is Cs1P, n is Cs1N.
+set plan {
+    {P N P p N N P}
+    {N P p n n P N}
+    {N P n n p P N}
+    {P N N p P N P}
+}
+array set top    {P sump N sumn p tp n tn}
+array set bottom {P fp   N fn   p ap n an}
+set topline    {sump 4.5 sumn 12.0 tp 19.5 tn 27.0}
+set bottomline {fp 6.5 fn 14.0 ap 21.5 an 29.0}
+
+set u $capside(unit)
+set cp [expr {$u + 1.2 + 4.0}]
+set ax0 0.0
+set ay0 [expr {$py + 34.0}]
+set spine {}
+set k 0
+foreach net {fp fn ap an sump sumn tp tn} {
+    dict set spine $net [expr {$ax0 - 4.0 - $k * 5.0}]
+    incr k
+}
+set aright [expr {$ax0 + 7 * $cp}]
+
+for {set r 0} {$r < 4} {incr r} {
+    set cy [expr {$ay0 + $r * $cp}]
+    set c 0
+    foreach which [lindex $plan $r] {
+        set cx [expr {$ax0 + $c * $cp}]
+        mim [expr {$cx + 2.1}] [expr {$cy + 0.6}] $u $u
+        rect m5 $cx [expr {$cy}] [expr {$cx + 1.5}] [expr {$cy + $u + 1.2}]
+
+        # Bottom plate: a via from the tab down to its Metal4 line
+        set ly [expr {$cy + [dict get $bottomline $bottom($which)]}]
+        square via4 [expr {$cx + 0.53}] $ly 0.1
+        square via4 [expr {$cx + 0.97}] $ly 0.1
+
+        # Top plate: a via up to its TopMetal2 line
+        set ty [expr {$cy + [dict get $topline $top($which)]}]
+        square via6 [g [expr {$cx + 2.1 + $u / 2}]] $ty 0.95
+        incr c
+    }
+
+    foreach {net off} $bottomline {
+        set ly [expr {$cy + $off}]
+        set sx [dict get $spine $net]
+        rect m4 [expr {$sx - 0.3}] [expr {$ly - 0.5}] $aright [expr {$ly + 0.5}]
+        square via3 $sx $ly 0.1
+    }
+    foreach {net off} $topline {
+        set ty [expr {$cy + $off}]
+        set sx [dict get $spine $net]
+        rect m7 [expr {$sx - 1.5}] [expr {$ty - 1.5}] $aright [expr {$ty + 1.5}]
+        square via6 $sx $ty 0.95
+        down $sx $ty
+        square via4 $sx $ty 0.1
+        square m4 $sx $ty 0.3
+        square via3 $sx $ty 0.1
+    }
+}
+
+# Spines from the top row down to the band
+foreach {net sx} $spine {
+    set off [expr {$net in {fp fn ap an} ? [dict get $bottomline $net] : [dict get $topline $net]}]
+    drop $net $sx [expr {$ay0 + 3 * $cp + $off}] 0
+}
+
+# Common-mode feedback and vcmx capacitors, in a column left of the spines
+set cx0 -100.0
+set cyy [expr {$py + 34.0}]
+set i 0
+foreach {name topnet botnet} {CMX vcmx vss CC cmc fp CC cmc fn CS ctap cbap CS ctan cban} {
+    set side $capside($name)
+    if {$name eq "CMX"} {
+        # Four quarters, since TopMetal1 over one 45 um plate would need slots
+        set half [expr {$side / 2.0}]
+        foreach {qx qy} {0 0 1 0 0 1 1 1} {
+            set mx [expr {$cx0 + $qx * ($half + 3.0)}]
+            set my [expr {$cyy + $qy * ($half + 3.0)}]
+            mim $mx $my $half $half
+            square via6 [g [expr {$mx + $half / 2}]] [g [expr {$my + $half / 2}]] 0.95
+        }
+        rect m5 [expr {$cx0 + $half}] [expr {$cyy + 1.0}] [expr {$cx0 + $half + 3.0}] [expr {$cyy + 3.0}]
+        rect m5 [expr {$cx0 + $half}] [expr {$cyy + $half + 4.0}] [expr {$cx0 + $half + 3.0}] [expr {$cyy + $half + 6.0}]
+        rect m5 [expr {$cx0 + 1.0}] [expr {$cyy + $half}] [expr {$cx0 + 3.0}] [expr {$cyy + $half + 3.0}]
+        rect m7 [g [expr {$cx0 + $half / 2 - 1.5}]] [g [expr {$cyy + $half / 2 - 1.5}]] [g [expr {$cx0 + $half * 1.5 + 4.5}]] [g [expr {$cyy + $half / 2 + 1.5}]]
+        rect m7 [g [expr {$cx0 + $half / 2 - 1.5}]] [g [expr {$cyy + $half * 1.5 + 1.5}]] [g [expr {$cx0 + $half * 1.5 + 4.5}]] [g [expr {$cyy + $half * 1.5 + 4.5}]]
+        rect m7 [g [expr {$cx0 + $half * 1.5 + 1.5}]] [g [expr {$cyy + $half / 2 - 1.5}]] [g [expr {$cx0 + $half * 1.5 + 4.5}]] [g [expr {$cyy + $half * 1.5 + 4.5}]]
+        set side [expr {$side + 3.0}]
+    } else {
+        mim $cx0 $cyy $side $side
+    }
+
+    # Bottom plate to the left
+    set bx [expr {$cx0 - 2.0 - $i * 1.0}]
+    set by [expr {$cyy + 2.0}]
+    rect m5 $bx [expr {$by - 0.5}] [expr {$cx0 - 0.5}] [expr {$by + 0.5}]
+    lift $botnet $bx $by
+
+    # Top plate up to TopMetal2 and out to the right
+    set tx [expr {$cx0 + 45.0 + 4.0 + $i * 1.0}]
+    set ty [expr {$cyy + $side / 2}]
+    square via6 [g [expr {$cx0 + $side / 2}]] $ty 0.95
+    rect m7 [g [expr {$cx0 + $side / 2 - 1.5}]] [expr {$ty - 1.5}] [expr {$tx + 1.5}] [expr {$ty + 1.5}]
+    square via6 $tx $ty 0.95
+    down $tx $ty
+    lift $topnet $tx $ty
+
+    set cyy [expr {$cyy + $side + 6.0}]
+    incr i
+}
+
+# ----------------------------------------------------------------------------
+# Resistors to vcmx
+# ----------------------------------------------------------------------------
+
+set rx0 -140.0
+set i 0
+foreach net {xp xn yp yn} {
+    set rx [expr {$rx0 + $i * 7.0}]
+    set ry [expr {$py + 100.0}]
+    box [g $rx]um [g $ry]um [g $rx]um [g $ry]um
+    set cell [magic::gencell sg13g2::rhigh rhigh_$net w [lindex $ressize(RA) 0] l [lindex $ressize(RA) 1] m 1 nx 1 bar 0 guard 0]
+    select clear
+
+    # The cell is placed by its lower left corner, and its ends lie 0.33 um in
+    set xc [expr {$rx + 0.7}]
+    set ends [expr {[lindex $ressize(RA) 1] / 2 + 0.28}]
+    set yc [expr {$ry + [lindex $ressize(RA) 1] / 2 + 0.61}]
+    stub $net [expr {$xc - 1.3}] [expr {$xc + 0.3}] [expr {$yc + $ends}]
+    stub vcmx [expr {$xc - 0.3}] [expr {$xc + 1.3}] [expr {$yc - $ends}]
+    incr i
+}
+
+# ----------------------------------------------------------------------------
+# Band tracks and port labels
+# ----------------------------------------------------------------------------
+
+set left -2.0
+foreach net $tracks {
+    set ty [tracky $net]
+    if {[dict exists $reach $net]} {
+        lassign [dict get $reach $net] lo hi
+    } else {
+        lassign {0 0} lo hi
+    }
+    if {$net in $ports} { set lo [expr {min($lo, $left)}] }
+    if {$hi - $lo < 1.0} { set hi [expr {$lo + 1.0}] }
+    rect m4 [expr {$lo - 0.25}] [expr {$ty - 0.2}] [expr {$hi + 0.25}] [expr {$ty + 0.2}]
+    if {$net in $ports} {
+        box [g [expr {$lo}]]um [g [expr {$ty - 0.2}]]um [g [expr {$lo + 0.4}]]um [g [expr {$ty + 0.2}]]um
+        label $net c metal4
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Write
+# ----------------------------------------------------------------------------
+
+# The resistor cells must be on disk before Magic writes the GDS
+cd $::env(LAYOUT_DIR)
+select top cell
+writeall force
+gds write integrator1.gds
