@@ -73,7 +73,7 @@ build/layout/integrator1.gds: layout/integrator1.tcl layout/rhigh_layers.py
 	$(PYTHON_EXE) layout/rhigh_layers.py $@
 
 layout-png: build/layout/integrator1.gds
-	$(PYTHON_EXE) layout/picture.py $< doc/integrator1_layout.png
+	klayout -zz -r layout/picture.py -rd gds=$< -rd png=doc/integrator1_layout.png
 
 # ----------------------------------------------------------------------------
 # Runs outside CI, recorded in doc/design_notes.rst

@@ -496,3 +496,58 @@ The whole-circuit run (modulator_tt) stopped on a time step too small at
 203 us at ss_cold_bcs, as at the locked corners (section 6.6). At the other
 three crossings it was still running after 36 CPU minutes when the runs had
 to be ended, so no figure of it is recorded.
+
+8. Layout of integrator1
+========================
+
+The figures in this section come from ``make layout`` and from
+``signoff run`` with ``--only drc,lvs,pex`` on a trial configuration whose
+schematic is build/netlist/integrator1.spice without its CB and CW lines, on
+the extracted layout of commit int1-layout.
+
+8.1 Resistor ends missed by the Metal3 drops
+--------------------------------------------
+
+Magic places a generated rhigh cell by its lower left corner, not by its
+centre, so the first drops to xp, xn, yp, yn and vcmx landed 88 um from the
+resistor ends and LVS found four open ends. The script now works out each
+end from the cell's length.
+
+8.2 vcmx capacitor 5% small
+---------------------------
+
+The 45 um capacitor is drawn as four quarters, because TopMetal1 over one
+45 um plate would need slots (Slt.c). Tcl halved the integer 45 to 22, and
+LVS read 1936 um2 against 2025 um2. The half is now taken in floating point.
+
+8.3 TopMetal1 too close to the vcmx capacitor
+---------------------------------------------
+
+The TopMetal1 landing of the vcmx top plate sat 0.1 um from the quarters'
+MIM, which KLayout's deck flagged under MIM.e and TM1.b. The landings of the
+feedback capacitors now sit 53 um right of the column's edge.
+
+8.4 Wiring capacitance of the unit array
+----------------------------------------
+
+Magic finds 5134 fF of wiring in all, and much of it is between the plate
+nets, because each row of the unit array carries all four TopMetal2 top
+lines over every unit and all four Metal4 bottom lines under every plate.
+The net totals are given in the table below.
+
+| net   | extracted (fF) | estimated load in the schematic (fF) |
+|-------|----------------|--------------------------------------|
+| sump  | 368            | 30                                   |
+| sumn  | 400            | 30                                   |
+| tp    | 335            | 20                                   |
+| tn    | 309            | 20                                   |
+| ap    | 419            | 60                                   |
+| an    | 427            | 60                                   |
+| fp    | 578            | 150                                  |
+| fn    | 578            | 150                                  |
+| op    | 90             | 50                                   |
+| on    | 106            | 50                                   |
+
+The largest parts are sump to sumn (148 fF), tp to sumn (123 fF), tp to tn
+(110 fF) and fp to fn (185 fF). The drawn integrator has not yet been
+simulated with this netlist.

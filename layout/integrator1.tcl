@@ -582,7 +582,7 @@ foreach {name topnet botnet} {CMX vcmx vss CC cmc fp CC cmc fn CS ctap cbap CS c
     lift $botnet $bx $by
 
     # Top plate up to TopMetal2 and out to the right
-    set tx [expr {$cx0 + 45.0 + 4.0 + $i * 1.0}]
+    set tx [expr {$cx0 + 53.0 + $i * 1.0}]
     set ty [expr {$cyy + $side / 2}]
     square via6 [g [expr {$cx0 + $side / 2}]] $ty 0.95
     rect m7 [g [expr {$cx0 + $side / 2 - 1.5}]] [expr {$ty - 1.5}] [expr {$tx + 1.5}] [expr {$ty + 1.5}]
