@@ -502,8 +502,8 @@ to be ended, so no figure of it is recorded.
 
 The figures in this section come from ``make layout`` and from
 ``signoff run`` with ``--only drc,lvs,pex`` on a trial configuration whose
-schematic is build/netlist/integrator1.spice without its CB and CW lines, on
-the extracted layout of commit int1-layout.
+schematic is build/netlist/integrator1.spice without its CB and CW lines,
+run on the layout of commit d25eec1.
 
 8.1 Resistor ends missed by the Metal3 drops
 --------------------------------------------
