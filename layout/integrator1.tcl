@@ -75,10 +75,14 @@ proc fingers {name} { expr {[NG $name] * [M $name]} }
 # Band of horizontal Metal4 tracks, one a net
 # ----------------------------------------------------------------------------
 
+# A dot is an empty track. The plate nets sit apart from each other and from
+# the clocks, which are kept to the far side of the band.
 set tracks {
-    vdd vss ibias tail ya yb vbn vcn pm bta btb vcp op on xa xb ga gb sa sb
-    gba gbb bda bdb na cmc ch chb ocha ochb sump sumn tp tn ap an xp xn yp yn
-    p1x p1y p2d vcmx vcmi p1 p2 rst fp fn vocm ctap ctan cbap cban p1d
+    vss . sump . tp . vcmi . tn . sumn . vdd
+    ap . an . xp xn yp yn vcmx vocm
+    fp . fn . cmc ctap ctan cbap cban vbn vcn na
+    ibias tail ya yb pm bta btb vcp op . on xa xb ga gb sa sb gba gbb bda bdb
+    p1x p1y p2d p1 p2 rst p1d ch chb ocha ochb
 }
 
 set ports {vdd vss xp xn yp yn p1 p1d p1x p1y p2 p2d ch chb rst vcmi vocm ibias op on fp fn}
@@ -96,12 +100,19 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc square {layer x y half} { rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] }
+# The centre is snapped first, so that a via keeps its full size
+proc square {layer x y half} {
+    set x [g $x]
+    set y [g $y]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
 
 set band0    0
 set pitch4   0.8
 set stubs    {}
 set reach    [dict create]
+set rails    {}
+set taps     {}
 
 proc tracky {net} {
     set index [lsearch -exact $::tracks $net]
@@ -267,6 +278,7 @@ proc row {kind x0 y0 wf l gates diffs slots gatea gateb bulk} {
         if {$s2 - $s1 < 1.2} { set s2 [expr {$s1 + 1.2}] }
         rect m2 $s1 $r1 $s2 $r2
         stub $net $s1 $s2 [expr {($r1 + $r2) / 2}]
+        lappend ::rails [list $net $s1 $s2 [expr {($r1 + $r2) / 2}]]
     }
 
     # Tap strip below the lowest rail
@@ -278,6 +290,7 @@ proc row {kind x0 y0 wf l gates diffs slots gatea gateb bulk} {
     for {set x [expr {$x0 + 0.2}]} {$x < $xa - 0.2} {set x [expr {$x + 2.0}]} { square via1 $x $tc 0.1 }
     rect m2 [expr {$x0 - 0.25}] [expr {$tc - 0.2}] [expr {$xa + 0.25}] [expr {$tc + 0.2}]
     stub $bulk [expr {$x0 - 0.25}] [expr {$xa + 0.25}] $tc
+    lappend ::taps [list $bulk [expr {$x0 - 0.25}] [expr {$xa + 0.25}] $tc]
 
     set ::lastrow [list $x0 [expr {$ty - 0.6}] $xa [expr {$top + 1.51 + $above * 0.75}]]
     return [expr {$xa + 1.0}]
@@ -350,29 +363,33 @@ set x [expr {[device n $x $ny MNCB vss vcp vbn vss] + $gap}]
 set x [expr {[row n $x $ny [W MBMA] [L MBMA] aa {gba vss bda} {vss b0 gba b1 bda b2} bda {} vss] + $gap}]
 set x [expr {[row n $x $ny [W MBMB] [L MBMB] aa {gbb vss bdb} {vss b0 gbb b1 bdb b2} bdb {} vss] + $gap}]
 
-# Choppers and their inverters
-set x [expr {[row n $x $ny [W MCI] [L MCI] ab {ga sump gb} {ga b0 sump b1 gb b2} ch chb vss] + $gap}]
-set x [expr {[row n $x $ny [W MCI] [L MCI] ab {gb sumn ga} {gb b0 sumn b1 ga b2} ch chb vss] + $gap}]
+# Output choppers and their inverters
 set x [expr {[row n $x $ny [W MCO] [L MCO] ab {sa xa sb} {sa b0 xa b1 sb b2} ocha ochb vss] + $gap}]
 set x [expr {[row n $x $ny [W MCO] [L MCO] ab {sb xb sa} {sb b0 xb b1 sa b2} ocha ochb vss] + $gap}]
 set x [expr {[row n $x $ny [W MIN] [L MIN] ab {ocha vss ochb} {vss b0 ocha b1 ochb b2} chb ch vss] + $gap}]
 
-# Sampling, reset and transfer switches
-set x [expr {[row n $x $ny [W MX] [L MX] ab {xp ap yn} {xp b0 ap b1 yn b2} p1x p1y vss] + $gap}]
-set x [expr {[row n $x $ny [W MX] [L MX] ab {xn an yp} {xn b0 an b1 yp b2} p1x p1y vss] + $gap}]
-set x [expr {[row n $x $ny [W MR] [L MR] aa {ap vcmx an} {ap b0 vcmx b1 an b2} p2d {} vss] + $gap}]
-set x [expr {[row n $x $ny [W MT] [L MT] aa {tp vcmi tn} {tp b0 vcmi b1 tn b2} p1 {} vss] + $gap}]
-set x [expr {[row n $x $ny [W MS] [L MS] a {tp sump} {tp b0 sump b1} p2 {} vss] + $gap}]
-set x [expr {[row n $x $ny [W MS] [L MS] a {tn sumn} {tn b0 sumn b1} p2 {} vss] + $gap}]
-set x [expr {[row n $x $ny [W MRO] [L MRO] a {op on} {op b0 on b1} rst {} vss] + $gap}]
-set x [expr {[row n $x $ny [W MRI] [L MRI] aa {sump vcmi sumn} {sump b0 vcmi b1 sumn b2} rst {} vss] + $gap}]
-
-# Common-mode feedback switches
+# Common-mode feedback switches on the control side
 set x [expr {[row n $x $ny [W MSC] [L MSC] aa {ctap vbn ctan} {ctap b0 vbn b1 ctan b2} p2 {} vss] + $gap}]
 set x [expr {[row n $x $ny [W MSC] [L MSC] aa {cbap vocm cban} {cbap b0 vocm b1 cban b2} p2 {} vss] + $gap}]
 set x [expr {[row n $x $ny [W MSC] [L MSC] aa {ctap cmc ctan} {ctap b0 cmc b1 ctan b2} p1 {} vss] + $gap}]
+
+# Switches on the plate nets, mirrored about the line between MT and MRI,
+# which is also the centre line of the unit array
+set x [expr {$x + 4.0}]
 set x [expr {[row n $x $ny [W MSC] [L MSC] a {cbap fp} {cbap b0 fp b1} p1 {} vss] + $gap}]
-set x [expr {[row n $x $ny [W MSC] [L MSC] a {cban fn} {cban b0 fn b1} p1 {} vss] + $gap}]
+set x [expr {[row n $x $ny [W MX] [L MX] ab {xp ap yn} {xp b0 ap b1 yn b2} p1x p1y vss] + $gap}]
+set x [expr {[row n $x $ny [W MS] [L MS] a {tp sump} {tp b0 sump b1} p2 {} vss] + $gap}]
+set x [expr {[row n $x $ny [W MCI] [L MCI] ab {ga sump gb} {ga b0 sump b1 gb b2} ch chb vss] + $gap}]
+set x [expr {[row n $x $ny [W MR] [L MR] aa {ap vcmx an} {ap b0 vcmx b1 an b2} p2d {} vss] + $gap}]
+set x [expr {[row n $x $ny [W MT] [L MT] aa {tp vcmi tn} {tp b0 vcmi b1 tn b2} p1 {} vss]}]
+set xm [expr {$x + $gap / 2}]
+set x [expr {$x + $gap}]
+set x [expr {[row n $x $ny [W MRI] [L MRI] aa {sump vcmi sumn} {sump b0 vcmi b1 sumn b2} rst {} vss] + $gap}]
+set x [expr {[row n $x $ny [W MRO] [L MRO] a {op on} {op b0 on b1} rst {} vss] + $gap}]
+set x [expr {[row n $x $ny [W MCI] [L MCI] ab {gb sumn ga} {gb b0 sumn b1 ga b2} ch chb vss] + $gap}]
+set x [expr {[row n $x $ny [W MS] [L MS] a {sumn tn} {tn b0 sumn b1} p2 {} vss] + $gap}]
+set x [expr {[row n $x $ny [W MX] [L MX] ba {yp an xn} {xn b0 an b1 yp b2} p1x p1y vss] + $gap}]
+set x [expr {[row n $x $ny [W MSC] [L MSC] a {fn cban} {cban b0 fn b1} p1 {} vss] + $gap}]
 set nright $x
 
 # ----------------------------------------------------------------------------
@@ -453,6 +470,54 @@ rect nwell [expr {$x1 - 2.2}] [expr {$y1 - 0.6}] [expr {$xend + 1.2}] [expr {[li
 set pright $xend
 
 # ----------------------------------------------------------------------------
+# Routing below the NMOS line
+# ----------------------------------------------------------------------------
+
+# Candidate places along a Metal2 rail from x1 to x2, then beyond its ends
+proc candidates {x1 x2} {
+    set list {}
+    for {set x [expr {$x1 + 0.25}]} {$x <= $x2 - 0.25} {set x [expr {$x + 0.05}]} { lappend list $x }
+    for {set d 0.05} {$d <= 2.2} {set d [expr {$d + 0.05}]} {
+        lappend list [expr {$x2 - 0.25 + $d}] [expr {$x1 + 0.25 - $d}]
+    }
+    return $list
+}
+
+# Metal3 from y1 up to y2 at x
+proc riser {net x y1 y2} {
+    rect m3 [expr {$x - 0.15}] [expr {$y1 - 0.25}] [expr {$x + 0.15}] [expr {$y2 + 0.25}]
+    lappend ::stubs [list $net $x [expr {$y1 - 0.25}] [expr {$y2 + 0.25}]]
+}
+
+# Metal3 from x at height y up to the net's rail nearest to near, with a
+# Metal4 jog at height yj when the rail lies to one side
+proc feed {net x y yj near} {
+    set best {}
+    foreach one $::rails {
+        lassign $one other s1 s2 ry
+        if {$other ne $net} continue
+        set d [expr {abs(($s1 + $s2) / 2 - $near)}]
+        if {$best eq "" || $d < [lindex $best 0]} { set best [list $d $s1 $s2 $ry] }
+    }
+    if {$best eq ""} { error "no rail of $net" }
+    lassign $best d s1 s2 ry
+    foreach xr [candidates $s1 $s2] {
+        if {![free $net $xr $yj $ry]} continue
+        rect m2 [expr {min($s1, $xr - 0.25)}] [expr {$ry - 0.2}] [expr {max($s2, $xr + 0.25)}] [expr {$ry + 0.2}]
+        square via2 $xr $ry 0.1
+        riser $net $xr $yj $ry
+        riser $net $x $y $yj
+        if {abs($xr - $x) > 0.01} {
+            rect m4 [expr {min($x, $xr) - 0.25}] [expr {$yj - 0.2}] [expr {max($x, $xr) + 0.25}] [expr {$yj + 0.2}]
+            square via3 $x $yj 0.1
+            square via3 $xr $yj 0.1
+        }
+        return $xr
+    }
+    error "no room to feed $net"
+}
+
+# ----------------------------------------------------------------------------
 # Capacitors
 # ----------------------------------------------------------------------------
 
@@ -474,6 +539,14 @@ proc lift {net x y} {
     drop $net $x $y 0
 }
 
+# Metal5 to Metal3 only
+proc sink {x y} {
+    square m5 $x $y 0.3
+    square via4 $x $y 0.1
+    square m4 $x $y 0.3
+    square via3 $x $y 0.1
+}
+
 # TopMetal1 to Metal5
 proc down {x y} {
     square m6 $x $y 1.2
@@ -481,79 +554,182 @@ proc down {x y} {
     square m5 $x $y 0.6
 }
 
-# Sampling and integrating capacitors: 28 equal units in common centroid.
-# Columns 0 to 6, rows 0 to 3; P is Ci1P, N is Ci1N, p is Cs1P, n is Cs1N.
-set plan {
-    {P N P p N N P}
-    {N P p n n P N}
-    {N P n n p P N}
-    {P N N p P N P}
-}
-array set top    {P sump N sumn p tp n tn}
-array set bottom {P fp   N fn   p ap n an}
-set topline    {sump 4.5 sumn 12.0 tp 19.5 tn 27.0}
-set bottomline {fp 6.5 fn 14.0 ap 21.5 an 29.0}
+proc tm2 {x1 y1 x2 y2} { rect m7 [expr {min($x1, $x2) - 1.0}] [expr {min($y1, $y2) - 1.0}] [expr {max($x1, $x2) + 1.0}] [expr {max($y1, $y2) + 1.0}] }
+proc contact {x y} { square via6 [g $x] [g $y] 0.95 }
 
-set u $capside(unit)
-set cp [expr {$u + 1.2 + 4.0}]
-set ax0 0.0
-set ay0 [expr {$py + 34.0}]
-set spine {}
-set k 0
-foreach net {fp fn ap an sump sumn tp tn} {
-    dict set spine $net [expr {$ax0 - 4.0 - $k * 5.0}]
-    incr k
-}
-set aright [expr {$ax0 + 7 * $cp}]
+# Unit array: 14 columns by 2 rows of equal units in a ring of dummies.
+# Ci1P (P) and Cs1P (p) fill the left half and Ci1N, Cs1N the mirrored right
+# half, so each net meets the same wiring as its partner. Columns of a half,
+# from the outer edge in:
+set columns {P P p P p P P}
 
-for {set r 0} {$r < 4} {incr r} {
-    set cy [expr {$ay0 + $r * $cp}]
-    set c 0
-    foreach which [lindex $plan $r] {
-        set cx [expr {$ax0 + $c * $cp}]
-        mim [expr {$cx + 2.1}] [expr {$cy + 0.6}] $u $u
-        rect m5 $cx [expr {$cy}] [expr {$cx + 1.5}] [expr {$cy + $u + 1.2}]
+set u      $capside(unit)
+set s      [expr {$u + 1.2}]
+set cpitch [expr {$s + 4.0}]
 
-        # Bottom plate: a via from the tab down to its Metal4 line
-        set ly [expr {$cy + [dict get $bottomline $bottom($which)]}]
-        square via4 [expr {$cx + 0.53}] $ly 0.1
-        square via4 [expr {$cx + 0.97}] $ly 0.1
+set lowest [lindex [lsort -real -index 3 $taps] 0 3]
+set jog0   [expr {$lowest - 2.0}]
+set atop   [expr {$jog0 - 4 * 1.2 - 2.0}]
+set ax0    [expr {$xm - 8 * $cpitch + 2.0}]
 
-        # Top plate: a via up to its TopMetal2 line
-        set ty [expr {$cy + [dict get $topline $top($which)]}]
-        square via6 [g [expr {$cx + 2.1 + $u / 2}]] $ty 0.95
-        incr c
-    }
+proc px {i} { expr {$::ax0 + $i * $::cpitch} }
+proc py {j} { expr {$::atop - $::s - (3 - $j) * $::cpitch} }
+proc xc {i} { expr {[px $i] + $::s / 2} }
+proc yc {j} { expr {[py $j] + $::s / 2} }
+proc yl {j} { expr {[py $j] + 0.3 * $::s} }
+proc yu {j} { expr {[py $j] + 0.7 * $::s} }
 
-    foreach {net off} $bottomline {
-        set ly [expr {$cy + $off}]
-        set sx [dict get $spine $net]
-        rect m4 [expr {$sx - 0.3}] [expr {$ly - 0.5}] $aright [expr {$ly + 0.5}]
-        square via3 $sx $ly 0.1
-    }
-    foreach {net off} $topline {
-        set ty [expr {$cy + $off}]
-        set sx [dict get $spine $net]
-        rect m7 [expr {$sx - 1.5}] [expr {$ty - 1.5}] $aright [expr {$ty + 1.5}]
-        square via6 $sx $ty 0.95
-        down $sx $ty
-        square via4 $sx $ty 0.1
-        square m4 $sx $ty 0.3
-        square via3 $sx $ty 0.1
+for {set i 0} {$i < 16} {incr i} {
+    for {set j 0} {$j < 4} {incr j} {
+        mim [expr {[px $i] + 0.6}] [expr {[py $j] + 0.6}] $u $u
     }
 }
 
-# Spines from the top row down to the band
-foreach {net sx} $spine {
-    set off [expr {$net in {fp fn ap an} ? [dict get $bottomline $net] : [dict get $topline $net]}]
-    drop $net $sx [expr {$ay0 + 3 * $cp + $off}] 0
+# Dummy ring on vss: Metal5 across the gaps, TopMetal2 over the units
+set ring {}
+for {set i 0} {$i < 16} {incr i} { lappend ring [list $i 0] [list $i 3] }
+foreach j {1 2} { lappend ring [list 0 $j] [list 15 $j] }
+foreach one $ring {
+    lassign $one i j
+    contact [xc $i] [yc $j]
+}
+foreach j {0 3} {
+    for {set i 0} {$i < 15} {incr i} {
+        rect m5 [expr {[px $i] + $s - 0.1}] [expr {[yc $j] - 1.5}] [expr {[px [expr {$i + 1}]] + 0.1}] [expr {[yc $j] + 1.5}]
+    }
+    tm2 [xc 0] [yc $j] [xc 15] [yc $j]
+}
+foreach i {0 15} {
+    for {set j 0} {$j < 3} {incr j} {
+        rect m5 [expr {[xc $i] - 1.5}] [expr {[py $j] + $s - 0.1}] [expr {[xc $i] + 1.5}] [expr {[py [expr {$j + 1}]] + 0.1}]
+    }
+    tm2 [xc $i] [yc 0] [xc $i] [yc 3]
+}
+foreach i {0 14} {
+    foreach j {0 3} {
+        set x [expr {[px $i] + $s + 2.0}]
+        contact $x [yc $j]
+        down $x [yc $j]
+    }
 }
 
-# Common-mode feedback and vcmx capacitors, in a column left of the spines
-set cx0 -100.0
-set cyy [expr {$py + 34.0}]
-set i 0
-foreach {name topnet botnet} {CMX vcmx vss CC cmc fp CC cmc fn CS ctap cbap CS ctan cban} {
+# Plates of one half. dir is +1 on the left half, where the centre line lies
+# to the right, and -1 on the right half.
+proc plates {dir top1 top2 bot1 bot2} {
+    set s $::s
+    set ych [expr {[py 2] + $s + 2.0}]
+    set cols {}
+    for {set c 0} {$c < 7} {incr c} { lappend cols [expr {$dir > 0 ? 1 + $c : 14 - $c}] }
+    set big {}
+    set small {}
+    for {set c 0} {$c < 7} {incr c} {
+        if {[lindex $::columns $c] eq "P"} { lappend big $c } else { lappend small $c }
+    }
+
+    # Top plates, Ci1 on the lower quarter line and Cs1 on the upper
+    foreach c $big {
+        set x [xc [lindex $cols $c]]
+        contact $x [yl 1]
+        contact $x [yl 2]
+        tm2 $x [yl 1] $x [yl 2]
+    }
+    tm2 [xc [lindex $cols [lindex $big 0]]] [yl 1] [xc [lindex $cols [lindex $big end]]] [yl 1]
+    foreach c $small {
+        set x [xc [lindex $cols $c]]
+        contact $x [yu 1]
+        contact $x [yu 2]
+        tm2 $x [yu 1] $x [yu 2]
+    }
+    tm2 [xc [lindex $cols [lindex $small 0]]] [yu 2] [xc [lindex $cols [lindex $small end]]] [yu 2]
+
+    # Bottom plates, joined across the gaps in Metal5 and under other units in Metal4
+    foreach c [concat $big $small] {
+        set x [expr {[xc [lindex $cols $c]] - $dir * 8.0}]
+        rect m5 [expr {$x - 1.5}] [expr {[py 1] + $s - 0.1}] [expr {$x + 1.5}] [expr {[py 2] + 0.1}]
+    }
+    foreach group [list $big $small] row {1 2} {
+        foreach a [lrange $group 0 end-1] b [lrange $group 1 end] {
+            set xa [xc [lindex $cols $a]]
+            set xb [xc [lindex $cols $b]]
+            if {$b == $a + 1} {
+                foreach j {1 2} {
+                    rect m5 [expr {min($xa, $xb) + $s / 2 - 0.1}] [expr {[yc $j] - 1.5}] [expr {max($xa, $xb) - $s / 2 + 0.1}] [expr {[yc $j] + 1.5}]
+                }
+            } else {
+                set y [yc $row]
+                set x1 [expr {$xa + $dir * ($s / 2 - 2.0)}]
+                set x2 [expr {$xb - $dir * ($s / 2 - 2.0)}]
+                rect m4 [expr {min($x1, $x2) - 0.3}] [expr {$y - 0.3}] [expr {max($x1, $x2) + 0.3}] [expr {$y + 0.3}]
+                square via4 $x1 $y 0.1
+                square via4 $x2 $y 0.1
+            }
+        }
+    }
+
+    # Exits from the inner units of the upper row into the channel above it
+    set inbig   [xc [lindex $cols [lindex $big end]]]
+    set insmall [xc [lindex $cols [lindex $small end]]]
+    set exits {}
+    foreach {net x y} [list $top1 $inbig [yl 2] $top2 $insmall [yu 2]] {
+        tm2 $x $y $x $ych
+        contact $x $ych
+        down $x $ych
+        sink $x $ych
+        lappend exits $net $x
+    }
+    foreach {net x} [list $bot1 $inbig $bot2 $insmall] {
+        set x [expr {$x + $dir * 8.0}]
+        rect m5 [expr {$x - 0.6}] [expr {[py 2] + $s - 0.1}] [expr {$x + 0.6}] [expr {$ych + 0.6}]
+        sink $x $ych
+        lappend exits $net $x
+    }
+    return $exits
+}
+
+set exits [concat [plates 1 sump tp fp ap] [plates -1 sumn tn fn an]]
+
+# Each exit climbs past the dummy row and jogs on Metal4 to its switch
+set ych [expr {[py 2] + $s + 2.0}]
+set level [dict create sump 0 sumn 0 tp 1 tn 1 ap 2 an 2 fp 3 fn 3]
+foreach {net x} $exits {
+    feed $net $x $ych [expr {$jog0 - [dict get $level $net] * 1.2}] $x
+}
+
+# Ring to vss through a tap strip above it, once from each half
+proc tie {x y} {
+    foreach one [lsort -real -index 3 $::taps] {
+        lassign $one net x1 x2 tc
+        if {$net ne "vss" || $x < $x1 + 0.3 || $x > $x2 - 0.3} continue
+        if {![free vss $x $y $tc]} continue
+        sink $x $y
+        riser vss $x $y $tc
+        square via2 $x $tc 0.1
+        return 1
+    }
+    return 0
+}
+
+set fed 0
+foreach order {{0 1 2 3 4 5 6} {14 13 12 11 10 9 8}} {
+    set done 0
+    foreach k $order {
+        for {set d 0.8} {$d <= 3.2 && !$done} {set d [expr {$d + 0.1}]} {
+            set done [tie [expr {[px $k] + $s + $d}] [yc 3]]
+        }
+        if {$done} break
+    }
+    incr fed $done
+}
+if {$fed < 2} { error "dummy ring not tied to vss" }
+
+# ----------------------------------------------------------------------------
+# Common-mode feedback and vcmx capacitors, right of the transistor lines
+# ----------------------------------------------------------------------------
+
+set xr0 [expr {max($nright, $pright) + 8.0}]
+set cx0 [expr {$xr0 + 4.0}]
+set cyy [expr {$band0 + [llength $tracks] * $pitch4 + 5.0}]
+foreach {name topnet botnet} {CC cmc fp CC cmc fn CS ctap cbap CS ctan cban CMX vcmx vss} {
     set side $capside($name)
     if {$name eq "CMX"} {
         # Four quarters, since TopMetal1 over one 45 um plate would need slots
@@ -575,44 +751,43 @@ foreach {name topnet botnet} {CMX vcmx vss CC cmc fp CC cmc fn CS ctap cbap CS c
         mim $cx0 $cyy $side $side
     }
 
-    # Bottom plate to the left
-    set bx [expr {$cx0 - 2.0 - $i * 1.0}]
-    set by [expr {$cyy + 2.0}]
-    rect m5 $bx [expr {$by - 0.5}] [expr {$cx0 - 0.5}] [expr {$by + 0.5}]
+    # Bottom plate down to its track
+    set bx [expr {$cx0 + ($name eq "CMX" ? $side / 4 : $side / 2)}]
+    set by [expr {$cyy - 2.0}]
+    rect m5 [expr {$bx - 0.5}] $by [expr {$bx + 0.5}] $cyy
     lift $botnet $bx $by
 
-    # Top plate up to TopMetal2 and out to the right
-    set tx [expr {$cx0 + 53.0 + $i * 1.0}]
+    # Top plate on TopMetal2 to a landing in the gap on the right
+    set tx [expr {$cx0 + $side + 4.0}]
     set ty [expr {$cyy + $side / 2}]
-    square via6 [g [expr {$cx0 + $side / 2}]] $ty 0.95
-    rect m7 [g [expr {$cx0 + $side / 2 - 1.5}]] [expr {$ty - 1.5}] [expr {$tx + 1.5}] [expr {$ty + 1.5}]
-    square via6 $tx $ty 0.95
-    down $tx $ty
-    lift $topnet $tx $ty
+    if {$name ne "CMX"} { square via6 [g [expr {$cx0 + $side / 2}]] [g $ty] 0.95 }
+    rect m7 [g [expr {$cx0 + $side / 2 - 1.5}]] [g [expr {$ty - 1.5}]] [g [expr {$tx + 1.5}]] [g [expr {$ty + 1.5}]]
+    square via6 [g $tx] [g $ty] 0.95
+    down [g $tx] [g $ty]
+    lift $topnet [g $tx] [g $ty]
 
-    set cyy [expr {$cyy + $side + 6.0}]
-    incr i
+    set cx0 [expr {$cx0 + $side + 8.0}]
 }
 
 # ----------------------------------------------------------------------------
-# Resistors to vcmx
+# Resistors to vcmx, below the band and turned to lie along it
 # ----------------------------------------------------------------------------
 
-set rx0 -140.0
 set i 0
 foreach net {xp xn yp yn} {
-    set rx [expr {$rx0 + $i * 7.0}]
-    set ry [expr {$py + 100.0}]
+    set rx [expr {$xr0 + 4.0 + $i * 2.0}]
+    set ry [expr {$ytop - 6.0 - $i * 7.0}]
     box [g $rx]um [g $ry]um [g $rx]um [g $ry]um
-    set cell [magic::gencell sg13g2::rhigh rhigh_$net w [lindex $ressize(RA) 0] l [lindex $ressize(RA) 1] m 1 nx 1 bar 0 guard 0]
+    magic::gencell sg13g2::rhigh rhigh_$net w [lindex $ressize(RA) 0] l [lindex $ressize(RA) 1] m 1 nx 1 bar 0 guard 0
+    select clear
+    select cell rhigh_$net
+    clockwise 90
     select clear
 
-    # The cell is placed by its lower left corner, and its ends lie 0.33 um in
-    set xc [expr {$rx + 0.7}]
-    set ends [expr {[lindex $ressize(RA) 1] / 2 + 0.28}]
-    set yc [expr {$ry + [lindex $ressize(RA) 1] / 2 + 0.61}]
-    stub $net [expr {$xc - 1.3}] [expr {$xc + 0.3}] [expr {$yc + $ends}]
-    stub vcmx [expr {$xc - 0.3}] [expr {$xc + 1.3}] [expr {$yc - $ends}]
+    # The turned cell keeps its lower left corner, and its ends lie 0.19 um in
+    set ends [expr {[lindex $ressize(RA) 1] + 0.67}]
+    stub $net [expr {$rx - 1.0}] [expr {$rx + 0.4}] [expr {$ry + 0.5}]
+    stub vcmx [expr {$rx + $ends - 0.2}] [expr {$rx + $ends + 1.2}] [expr {$ry + 0.5}]
     incr i
 }
 
@@ -620,15 +795,16 @@ foreach net {xp xn yp yn} {
 # Band tracks and port labels
 # ----------------------------------------------------------------------------
 
-set left -2.0
 foreach net $tracks {
+    if {$net eq "."} continue
     set ty [tracky $net]
     if {[dict exists $reach $net]} {
         lassign [dict get $reach $net] lo hi
-    } else {
+    } elseif {$net in $ports} {
         lassign {0 0} lo hi
+    } else {
+        error "track $net reaches nothing"
     }
-    if {$net in $ports} { set lo [expr {min($lo, $left)}] }
     if {$hi - $lo < 1.0} { set hi [expr {$lo + 1.0}] }
     rect m4 [expr {$lo - 0.25}] [expr {$ty - 0.2}] [expr {$hi + 0.25}] [expr {$ty + 0.2}]
     if {$net in $ports} {
