@@ -130,11 +130,16 @@ proc reach {net x} {
 }
 
 # A stub may not run beside another stub, so each is checked against those drawn.
+# Stubs of the sum nodes and of tp, tn keep 1.5 um from the others, to limit
+# their coupling over the height of the band.
+set quiet {sump sumn tp tn}
+
 proc free {net x y1 y2} {
     foreach one $::stubs {
         lassign $one other sx sy1 sy2
         if {$other eq $net && abs($sx - $x) < 0.001} continue
-        if {abs($sx - $x) < 0.55 && $y1 < $sy2 + 0.8 && $y2 > $sy1 - 0.8} { return 0 }
+        set room [expr {$net in $::quiet || $other in $::quiet ? 1.5 : 0.55}]
+        if {abs($sx - $x) < $room && $y1 < $sy2 + 0.8 && $y2 > $sy1 - 0.8} { return 0 }
     }
     return 1
 }
@@ -490,7 +495,8 @@ proc riser {net x y1 y2} {
 }
 
 # Metal3 from x at height y up to the net's rail nearest to near, with a
-# Metal4 jog at height yj when the rail lies to one side
+# Metal4 jog at height yj when the rail lies to one side. Risers closer than
+# 0.3 um overlap in Metal3 and need no jog.
 proc feed {net x y yj near} {
     set best {}
     foreach one $::rails {
@@ -507,7 +513,7 @@ proc feed {net x y yj near} {
         square via2 $xr $ry 0.1
         riser $net $xr $yj $ry
         riser $net $x $y $yj
-        if {abs($xr - $x) > 0.01} {
+        if {abs($xr - $x) >= 0.3} {
             rect m4 [expr {min($x, $xr) - 0.25}] [expr {$yj - 0.2}] [expr {max($x, $xr) + 0.25}] [expr {$yj + 0.2}]
             square via3 $x $yj 0.1
             square via3 $xr $yj 0.1
