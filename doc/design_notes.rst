@@ -502,8 +502,10 @@ to be ended, so no figure of it is recorded.
 
 The figures in this section come from ``make layout`` and from
 ``signoff run`` with ``--only drc,lvs,pex`` on a trial configuration whose
-schematic is build/netlist/integrator1.spice without its CB and CW lines,
-run on the layout of commit d25eec1.
+schematic is build/netlist/integrator1.spice without its CB and CW lines.
+Sections 8.1 to 8.4 were run on the layout of commit d25eec1, the first cut.
+Sections 8.5 onwards were run on the second floorplan (commit 2867482 and
+later), shown in integrator1_layout.png.
 
 8.1 Resistor ends missed by the Metal3 drops
 --------------------------------------------
@@ -551,3 +553,91 @@ The net totals are given in the table below.
 The largest parts are sump to sumn (148 fF), tp to sumn (123 fF), tp to tn
 (110 fF) and fp to fn (185 fF). The drawn integrator has not yet been
 simulated with this netlist.
+
+8.5 Second floorplan
+--------------------
+
+The unit array is now 14 columns by 2 rows, placed below the NMOS line and
+surrounded by one ring of dummy units whose plates are both tied to vss.
+Ci1P and Cs1P fill the left half and Ci1N and Cs1N the mirrored right half.
+Each half repeats the column order P P p P p P P in both rows, so Cs1 and
+Ci1 of one side share their centroid. Top plates are joined in TopMetal2
+over their own units and bottom plates in Metal5 across the gaps. Each net
+crosses another net's unit once or twice, in TopMetal2 above it or in
+Metal4 below it. Every plate net leaves from its inner unit in the upper
+row, climbs in Metal3 under the dummy row and jogs in Metal4 to a rail of
+its switch.
+
+The plate-net switches are mirrored about the array's centre line (MSC, MX,
+MS and MCI on each side, with MR, MT, MRI and MRO in the middle). In the
+band the plate nets are separated by empty tracks and kept away from the
+clock tracks, and the stubs of sump, sumn, tp and tn keep 1.5 um from other
+stubs. Ports are labelled at the near end of their own tracks. The vcmx
+resistors are turned to lie along the band, and the feedback and vcmx
+capacitors are placed beside the PMOS line.
+
+The cell measures 616.5 um by 301.1 um. KLayout's DRC is clean and LVS
+matches. The extracted wiring capacitance of the plate nets is given in the
+table below, against the first cut.
+
+| net   | first cut (fF) | second floorplan (fF) | estimated load in the schematic (fF) |
+|-------|----------------|-----------------------|--------------------------------------|
+| sump  | 368            | 95                    | 30                                   |
+| sumn  | 400            | 95                    | 30                                   |
+| tp    | 335            | 58                    | 20                                   |
+| tn    | 309            | 58                    | 20                                   |
+| ap    | 419            | 100                   | 60                                   |
+| an    | 427            | 107                   | 60                                   |
+| fp    | 578            | 167                   | 150                                  |
+| fn    | 578            | 169                   | 150                                  |
+| op    | 90             | 61                    | 50                                   |
+| on    | 106            | 63                    | 50                                   |
+
+Magic's extraction rules give every MIM edge 40 aF/um to the substrate, and
+the figures show it on the top plate's net. The ten Ci1 units carry 1265 um
+of edge (51 fF on each sum node) and the four Cs1 units 506 um (20 fF on tp
+and tn). The Metal5 bottom plates add about 7.1 aF/um2 and 27.5 aF/um to the
+substrate (about 115 fF on fp and 45 fF on ap), and the TopMetal1 edge over
+the Metal5 border of every unit adds 16 fF between each sum node and its
+bottom plate. These parts are set by the unit size and count, not by the
+wiring, so a sum node can't come below about 70 fF with this unit.
+
+8.6 Via4 cuts missing in one row
+--------------------------------
+
+LVS first found Cs1P and Cs1N split in two, because the Metal4 crossing of
+ap and an in the upper row had no Via4 in the GDS. The via boxes were
+rounded to 0.195 um, and Magic writes no cut into a contact that is too
+small. Square shapes now snap their centre to the grid before the size is
+added.
+
+8.7 vcmx capacitor bottom plate open
+------------------------------------
+
+The Metal5 tab of the vcmx capacitor sat at the centre of the four quarters,
+in the gap between them, and LVS found port vss short of one bottom plate.
+The tab is now placed under the lower left quarter.
+
+8.8 Via3 too close at the sum-node jog
+--------------------------------------
+
+The sump exit and its rail lay 0.145 um apart, so the jog drew two Via3
+cuts closer than V3.b allows. Risers closer than 0.3 um overlap in Metal3
+and now get no jog.
+
+8.9 Wider stub spacing for ap and an
+------------------------------------
+
+The 1.5 um stub spacing was also tried for ap and an, but the stub of ap at
+MR found no room within 2.2 um of its rail. ap and an keep the normal
+spacing.
+
+8.10 Settling on the extracted netlist
+--------------------------------------
+
+int1_settle was run at tt with ``signoff sim`` on a trial configuration in
+which integrator1 is the extracted layout of section 8.5 and the other cells
+are schematics. It reached 200.2 ns against the 400 ns limit, where the same
+bench on the schematic with its estimated loads reached 245.8 ns. The cause
+of the shorter time has not been analysed. The extracted netlist carries
+70 fF between xota_xa and xota_xb, which the schematic lacks.
