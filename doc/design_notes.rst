@@ -504,8 +504,8 @@ The figures in this section come from ``make layout`` and from
 ``signoff run`` with ``--only drc,lvs,pex`` on a trial configuration whose
 schematic is build/netlist/integrator1.spice without its CB and CW lines.
 Sections 8.1 to 8.4 were run on the layout of commit d25eec1, the first cut.
-Sections 8.5 onwards were run on the second floorplan (commit 2867482 and
-later), shown in integrator1_layout.png.
+Sections 8.5 onwards were run on the second floorplan (commit 1eaf6cf),
+shown in integrator1_layout.png.
 
 8.1 Resistor ends missed by the Metal3 drops
 --------------------------------------------
