@@ -76,12 +76,14 @@ proc fingers {name} { expr {[NG $name] * [M $name]} }
 # ----------------------------------------------------------------------------
 
 # A dot is an empty track. The plate nets sit apart from each other and from
-# the clocks, which are kept to the far side of the band.
+# the clocks, which are kept to the far side of the band. The OTA's paired nets
+# are mirrored about the empty track between on and op, so that each net has
+# the neighbours of its partner.
 set tracks {
     vss . sump . tp . vcmi . tn . sumn . vdd
     ap . an . xp xn yp yn vcmx vocm
-    fp . fn . cmc ctap ctan cbap cban vbn vcn na
-    ibias tail ya yb pm bta btb vcp op . on xa xb ga gb sa sb gba gbb bda bdb
+    fp . fn . cmc ctap ctan cbap cban vbn vcn
+    ibias tail pm na bdb gbb btb gb yb sb xb . on . op . xa sa ya ga bta gba bda vcp
     p1x p1y p2d p1 p2 rst p1d ch chb ocha ochb
 }
 
@@ -331,56 +333,32 @@ set gap 5.0
 # NMOS line, below the band
 # ----------------------------------------------------------------------------
 
-set ny 4.0
-set ytop [expr {$band0 - 8.0}]
-set x 0.0
+# The OTA and bias rows are mirrored about the centre line of the plate-net
+# switches, which is also the centre line of the unit array. Each pair of rows
+# lies at the same distance from it, so both sides of the OTA see the same
+# wiring.
+proc span {nf l} { expr {$nf * (0.40 + $l) + 0.40} }
 
-# Sink pair, four rows of units in common centroid, dummy at each end
-set wf [expr {[finger MN1] / 2.0}]
-set units [expr {[fingers MN1]}]
-set perrow [expr {$units * 2 / 4}]
-set rowpitch 8.0
-set blocky [expr {$ytop - 4 * $rowpitch}]
-foreach r {0 1 2 3} {
-    set first [expr {$r == 0 || $r == 3 ? "a" : "b"}]
-    set diffs {vss vss}
-    set gates d
-    for {set u 0} {$u < $perrow} {incr u} {
-        set side [expr {($u % 2 == 0) == ($first eq "a") ? "xa" : "xb"}]
-        lappend diffs $side vss
-        append gates aa
-    }
-    lappend diffs vss
-    append gates d
-    set xend [row n $x [expr {$blocky + $r * $rowpitch + 2.6}] $wf [L MN1] $gates $diffs {vss b0 xa b1 xb t0} cmc {} vss]
+# Two rows, the first left of the centre line and the second right of it, at
+# the distance held in the named variable, which then moves past both. Each
+# script draws its row with x0 taken from the variable x.
+proc mirror {distvar width1 script1 width2 script2 {space 0}} {
+    upvar 1 $distvar dist
+    uplevel 1 [list set x [expr {$::xm - $dist - $width1}]]
+    uplevel 1 $script1
+    uplevel 1 [list set x [expr {$::xm + $dist}]]
+    uplevel 1 $script2
+    set dist [expr {$dist + max($width1, $width2) + 1.0 + $::gap + $space}]
 }
-set x [expr {$xend + $gap}]
+
+set rowpitch 8.0
+set ytop [expr {$band0 - 8.0}]
+set blocky [expr {$ytop - 2 * $rowpitch}]
 set ny [expr {$blocky + 2.6}]
 
-set x [expr {[device n $x $ny MNC1 sa op gba vss] + $gap}]
-set x [expr {[device n $x $ny MNC2 sb on gbb vss] + $gap}]
-set x [expr {[device n $x $ny MNAC na vbn vcn vss] + $gap}]
-set x [expr {[device n $x $ny MNA vss na vbn vss] + $gap}]
-set x [expr {[device n $x $ny MNB vss vcn vcn vss] + $gap}]
-set x [expr {[device n $x $ny MNCB vss vcp vbn vss] + $gap}]
-
-# Booster mirrors
-set x [expr {[row n $x $ny [W MBMA] [L MBMA] aa {gba vss bda} {vss b0 gba b1 bda b2} bda {} vss] + $gap}]
-set x [expr {[row n $x $ny [W MBMB] [L MBMB] aa {gbb vss bdb} {vss b0 gbb b1 bdb b2} bdb {} vss] + $gap}]
-
-# Output choppers and their inverters
-set x [expr {[row n $x $ny [W MCO] [L MCO] ab {sa xa sb} {sa b0 xa b1 sb b2} ocha ochb vss] + $gap}]
-set x [expr {[row n $x $ny [W MCO] [L MCO] ab {sb xb sa} {sb b0 xb b1 sa b2} ocha ochb vss] + $gap}]
-set x [expr {[row n $x $ny [W MIN] [L MIN] ab {ocha vss ochb} {vss b0 ocha b1 ochb b2} chb ch vss] + $gap}]
-
-# Common-mode feedback switches on the control side
-set x [expr {[row n $x $ny [W MSC] [L MSC] aa {ctap vbn ctan} {ctap b0 vbn b1 ctan b2} p2 {} vss] + $gap}]
-set x [expr {[row n $x $ny [W MSC] [L MSC] aa {cbap vocm cban} {cbap b0 vocm b1 cban b2} p2 {} vss] + $gap}]
-set x [expr {[row n $x $ny [W MSC] [L MSC] aa {ctap cmc ctan} {ctap b0 cmc b1 ctan b2} p1 {} vss] + $gap}]
-
-# Switches on the plate nets, mirrored about the line between MT and MRI,
-# which is also the centre line of the unit array
-set x [expr {$x + 4.0}]
+# Switches on the plate nets, mirrored about the line between MT and MRI
+set x 0.0
+set xstart $x
 set x [expr {[row n $x $ny [W MSC] [L MSC] a {cbap fp} {cbap b0 fp b1} p1 {} vss] + $gap}]
 set x [expr {[row n $x $ny [W MX] [L MX] ab {xp ap yn} {xp b0 ap b1 yn b2} p1x p1y vss] + $gap}]
 set x [expr {[row n $x $ny [W MS] [L MS] a {tp sump} {tp b0 sump b1} p2 {} vss] + $gap}]
@@ -395,68 +373,89 @@ set x [expr {[row n $x $ny [W MCI] [L MCI] ab {gb sumn ga} {gb b0 sumn b1 ga b2}
 set x [expr {[row n $x $ny [W MS] [L MS] a {sumn tn} {tn b0 sumn b1} p2 {} vss] + $gap}]
 set x [expr {[row n $x $ny [W MX] [L MX] ba {yp an xn} {xn b0 an b1 yp b2} p1x p1y vss] + $gap}]
 set x [expr {[row n $x $ny [W MSC] [L MSC] a {fn cban} {cban b0 fn b1} p1 {} vss] + $gap}]
-set nright $x
+set dist [expr {max($x - $xm, $xm - $xstart + 1.0 + $gap)}]
+
+# Cascodes, output choppers and booster mirrors
+mirror dist [span [fingers MNC1] [L MNC1]] {
+    device n $x $ny MNC1 sa op gba vss
+} [span [fingers MNC2] [L MNC2]] {
+    device n $x $ny MNC2 sb on gbb vss
+}
+mirror dist [span 2 [L MCO]] {
+    row n $x $ny [W MCO] [L MCO] ab {sa xa sb} {sa b0 xa b1 sb b2} ocha ochb vss
+} [span 2 [L MCO]] {
+    row n $x $ny [W MCO] [L MCO] ba {sa xb sb} {sb b0 xb b1 sa b2} ocha ochb vss
+}
+mirror dist [span 2 [L MBMA]] {
+    row n $x $ny [W MBMA] [L MBMA] aa {gba vss bda} {vss b0 gba b1 bda b2} bda {} vss
+} [span 2 [L MBMB]] {
+    row n $x $ny [W MBMB] [L MBMB] aa {bdb vss gbb} {vss b0 gbb b1 bdb b2} bdb {} vss
+}
+
+# Shared bias, inverters and common-mode feedback switches, split evenly
+mirror dist [span [fingers MNAC] [L MNAC]] {
+    device n $x $ny MNAC na vbn vcn vss
+} [span [fingers MNCB] [L MNCB]] {
+    device n $x $ny MNCB vss vcp vbn vss
+}
+mirror dist [span [fingers MNA] [L MNA]] {
+    device n $x $ny MNA vss na vbn vss
+} [span [fingers MNB] [L MNB]] {
+    device n $x $ny MNB vss vcn vcn vss
+}
+mirror dist [span 2 [L MIN]] {
+    row n $x $ny [W MIN] [L MIN] ab {ocha vss ochb} {vss b0 ocha b1 ochb b2} chb ch vss
+} [span 2 [L MSC]] {
+    row n $x $ny [W MSC] [L MSC] aa {ctap vbn ctan} {ctap b0 vbn b1 ctan b2} p2 {} vss
+}
+mirror dist [span 2 [L MSC]] {
+    row n $x $ny [W MSC] [L MSC] aa {cbap vocm cban} {cbap b0 vocm b1 cban b2} p2 {} vss
+} [span 2 [L MSC]] {
+    row n $x $ny [W MSC] [L MSC] aa {ctap cmc ctan} {ctap b0 cmc b1 ctan b2} p1 {} vss
+}
+
+# Sink pair in two blocks of two rows, one at each end. The right block is the
+# left one mirrored with xa and xb exchanged, and each row of units alternates
+# xa and xb, with a dummy at each end.
+proc sinks {x first slots} {
+    set perrow [expr {[fingers MN1] / 2}]
+    foreach r {0 1} {
+        set lead [expr {$r == 0 ? $first : ($first eq "xa" ? "xb" : "xa")}]
+        set other [expr {$lead eq "xa" ? "xb" : "xa"}]
+        set diffs {vss vss}
+        set gates d
+        for {set u 0} {$u < $perrow} {incr u} {
+            lappend diffs [expr {$u % 2 ? $other : $lead}] vss
+            append gates aa
+        }
+        lappend diffs vss
+        append gates d
+        set xend [row n $x [expr {$::blocky + $r * $::rowpitch + 2.6}] [expr {[finger MN1] / 2.0}] [L MN1] $gates $diffs $slots cmc {} vss]
+    }
+    return $xend
+}
+set width [span [expr {[fingers MN1] + 2}] [L MN1]]
+mirror dist $width {
+    sinks $x xa {vss b0 xa b1 xb t0}
+} $width {
+    sinks $x xb {vss b0 xb b1 xa t0}
+}
+set nleft [expr {$xm - $dist}]
+set nright [expr {$xm + $dist}]
 
 # ----------------------------------------------------------------------------
 # PMOS line, above the band
 # ----------------------------------------------------------------------------
 
 set py [expr {$band0 + [llength $tracks] * $pitch4 + 8.0}]
-set x 0.0
 
-# Bias mirror, one row on ibias
-set diffs vdd
-set gates ""
-foreach {name drain} {MPS1 ya MPR ibias MPT tail MPA vbn MPCT pm MPS2 yb MPB vcn} {
-    for {set i 0} {$i < [fingers $name]} {incr i} {
-        lappend diffs [expr {$i % 2 ? "vdd" : $drain}]
-        append gates a
-    }
-}
-set x [row p $x [expr {$py + 4.0}] [finger MPR] [L MPR] $gates $diffs \
-    {vdd b0 ya b1 ibias b1 tail b1 vbn b1 pm b1 yb b1 vcn b1} ibias {} vdd]
-well
-set x [expr {$x + $gap + 2.0}]
-
-# Booster tails
-set diffs vdd
-set gates ""
-foreach {name drain} {MBTA bta MBTB btb} {
-    for {set i 0} {$i < [fingers $name]} {incr i} {
-        lappend diffs [expr {$i % 2 ? "vdd" : $drain}]
-        append gates a
-    }
-}
-set x [row p $x [expr {$py + 4.0}] [finger MBTA] [L MBTA] $gates $diffs {vdd b0 bta b1 btb b1} ibias {} vdd]
-well
-set x [expr {$x + $gap + 2.0}]
-
-set x [device p $x [expr {$py + 4.0}] MPC1 ya op vcp vdd]
-well
-set x [expr {$x + $gap + 2.0}]
-set x [device p $x [expr {$py + 4.0}] MPC2 yb on vcp vdd]
-well
-set x [expr {$x + $gap + 2.0}]
-set x [device p $x [expr {$py + 4.0}] MPCB pm vcp vcp vdd]
-well
-set x [expr {$x + $gap + 2.0}]
-set x [row p $x [expr {$py + 4.0}] [W MIP] [L MIP] ab {ocha vdd ochb} {vdd b0 ocha b1 ochb b2} chb ch vdd]
-well
-set x [expr {$x + $gap + 4.0}]
-
-# Booster inputs, each pair in its own well
-set x [row p $x [expr {$py + 4.0}] [W MBIA] [L MBIA] ab {gba bta bda} {bta b0 gba b1 bda b2} sa na bta]
-well
-set x [expr {$x + $gap + 4.0}]
-set x [row p $x [expr {$py + 4.0}] [W MBIB] [L MBIB] ab {gbb btb bdb} {btb b0 gbb b1 bdb b2} sb na btb]
-well
-set x [expr {$x + $gap + 4.0}]
-
-# Input pair, two rows of units in common centroid, in the tail well
+# Input pair, two rows of units in common centroid, in the tail well, centred
+# on the centre line. The rails of xa and xb change places in the second row,
+# so that each meets the tail rail once.
 set wf [expr {[finger MP1] / 2.0}]
 set perrow [fingers MP1]
-set rowpitch 12.0
-set x1 $x
+set prowpitch 12.0
+set x1 [expr {$xm - [span [expr {2 * $perrow + 2}] [L MP1]] / 2}]
 foreach r {0 1} {
     set first [expr {$r == 0 ? "a" : "b"}]
     set diffs {tail tail}
@@ -468,11 +467,71 @@ foreach r {0 1} {
     }
     lappend diffs tail
     append gates d
-    set xend [row p $x [expr {$py + 4.0 + $r * $rowpitch}] $wf [L MP1] $gates $diffs {tail b0 xa b1 xb t0} ga gb tail]
+    set slots [expr {$r == 0 ? {tail b0 xa b1 xb t0} : {tail b0 xb b1 xa t0}}]
+    set xend [row p $x1 [expr {$py + 4.0 + $r * $prowpitch}] $wf [L MP1] $gates $diffs $slots ga gb tail]
     if {$r == 0} { set y1 [lindex $lastrow 1] }
 }
 rect nwell [expr {$x1 - 2.2}] [expr {$y1 - 0.6}] [expr {$xend + 1.2}] [expr {[lindex $lastrow 3] + 0.6}]
-set pright $xend
+set dist [expr {$xend - $xm + $gap + 4.0}]
+
+# Booster inputs, each pair in its own well
+mirror dist [span 2 [L MBIA]] {
+    row p $x [expr {$py + 4.0}] [W MBIA] [L MBIA] ab {gba bta bda} {bta b0 gba b1 bda b2} sa na bta
+    well
+} [span 2 [L MBIB]] {
+    row p $x [expr {$py + 4.0}] [W MBIB] [L MBIB] ba {bdb btb gbb} {btb b0 gbb b1 bdb b2} sb na btb
+    well
+} 4.0
+
+# Cascode sources, booster tails and the bias rows share the vdd well potential
+mirror dist [span [fingers MPC1] [L MPC1]] {
+    device p $x [expr {$py + 4.0}] MPC1 ya op vcp vdd
+    well
+} [span [fingers MPC2] [L MPC2]] {
+    device p $x [expr {$py + 4.0}] MPC2 yb on vcp vdd
+    well
+} 2.0
+mirror dist [span [fingers MBTA] [L MBTA]] {
+    device p $x [expr {$py + 4.0}] MBTA vdd bta ibias vdd
+    well
+} [span [fingers MBTB] [L MBTB]] {
+    device p $x [expr {$py + 4.0}] MBTB vdd btb ibias vdd
+    well
+} 2.0
+
+# Bias mirror on ibias in two rows, each with half the reference and tail
+proc biasrow {x groups} {
+    set diffs vdd
+    set gates ""
+    set slots {vdd b0}
+    foreach {drain count} $groups {
+        for {set i 0} {$i < $count} {incr i} {
+            lappend diffs [expr {$i % 2 ? "vdd" : $drain}]
+            append gates a
+        }
+        lappend slots $drain b1
+    }
+    row p $x [expr {$::py + 4.0}] [finger MPR] [L MPR] $gates $diffs $slots ibias {} vdd
+    well
+}
+set left  {ya 8 pm 2 ibias 4 tail 14}
+set right {tail 14 ibias 4 vbn 2 yb 8 vcn 1}
+mirror dist [span 28 [L MPR]] {
+    biasrow $x $left
+} [span 29 [L MPR]] {
+    biasrow $x $right
+} 2.0
+
+# Shared cascode bias and chopper inverters
+mirror dist [span 1 [L MPCB]] {
+    device p $x [expr {$py + 4.0}] MPCB pm vcp vcp vdd
+    well
+} [span 2 [L MIP]] {
+    row p $x [expr {$py + 4.0}] [W MIP] [L MIP] ab {ocha vdd ochb} {vdd b0 ocha b1 ochb b2} chb ch vdd
+    well
+} 2.0
+set pleft [expr {$xm - $dist}]
+set pright [expr {$xm + $dist}]
 
 # ----------------------------------------------------------------------------
 # Routing below the NMOS line
@@ -560,7 +619,11 @@ proc down {x y} {
     square m5 $x $y 0.6
 }
 
-proc tm2 {x1 y1 x2 y2} { rect m7 [expr {min($x1, $x2) - 1.0}] [expr {min($y1, $y2) - 1.0}] [expr {max($x1, $x2) + 1.0}] [expr {max($y1, $y2) + 1.0}] }
+# Ends are snapped before the width is added, so that a strap keeps its 2 um
+proc tm2 {x1 y1 x2 y2} {
+    lassign [list [g $x1] [g $y1] [g $x2] [g $y2]] x1 y1 x2 y2
+    rect m7 [expr {min($x1, $x2) - 1.0}] [expr {min($y1, $y2) - 1.0}] [expr {max($x1, $x2) + 1.0}] [expr {max($y1, $y2) + 1.0}]
+}
 proc contact {x y} { square via6 [g $x] [g $y] 0.95 }
 
 # Unit array: 14 columns by 2 rows of equal units in a ring of dummies.
