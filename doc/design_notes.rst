@@ -549,8 +549,9 @@ The figures in this section come from ``make layout`` and from
 ``signoff run`` with ``--only drc,lvs,pex`` on a trial configuration whose
 schematic is build/netlist/integrator1.spice without its CB and CW lines.
 Sections 8.1 to 8.4 were run on the layout of commit d25eec1, the first cut.
-Sections 8.5 onwards were run on the second floorplan (commit 1eaf6cf),
-shown in integrator1_layout.png.
+Sections 8.5 to 8.11 were run on the second floorplan (commit 1eaf6cf),
+and sections 8.12 onwards on the mirrored floorplan (commit 6098599), which
+integrator1_layout.png shows.
 
 8.1 Resistor ends missed by the Metal3 drops
 --------------------------------------------
@@ -683,6 +684,109 @@ spacing.
 int1_settle was run at tt with ``signoff sim`` on a trial configuration in
 which integrator1 is the extracted layout of section 8.5 and the other cells
 are schematics. It reached 200.2 ns against the 400 ns limit, where the same
-bench on the schematic with its estimated loads reached 245.8 ns. The cause
-of the shorter time has not been analysed. The extracted netlist carries
-70 fF between xota_xa and xota_xb, which the schematic lacks.
+bench on the schematic with its estimated loads reached 245.8 ns. Section
+8.11 gives the cause.
+
+8.11 Settling compared device by device
+---------------------------------------
+
+The extracted netlist of section 8.5 was compared with the schematic device
+by device. Once parallel fingers are summed, every device has the width,
+length and count of the schematic, and no device is missing or shorted. The
+layout adds eight NMOS and four PMOS dummies whose terminals all sit on vss
+or on the tail. The input pair is drawn in 5 um fingers (10 um in the
+schematic) and the sinks in 1 um fingers (2 um). The extraction writes each
+finger as a device with its own junction areas and pre_layout = 0, while the
+kit's subcircuit computes the schematic's junctions from ng. Summed on each
+net, the junctions agree closely on the fold nodes (40.4 um2 in the
+schematic against 40.0 um2 on xota_xa) and are smaller in the layout on the
+shared nets (38.1 um2 against 22.4 um2 on the tail).
+
+Each difference was then changed on its own. The runs used the deck of the
+int1_settle run at tt, run by hand in ngspice with the integrator1 netlist
+edited, and their figures are given in the table below.
+
+| integrator1 netlist                                         | cycle 4 (ns) | cycle 7 (ns) |
+|-------------------------------------------------------------|--------------|--------------|
+| schematic (``signoff sim``)                                 | 245.8        | 235.1        |
+| schematic, pre_layout = 0 on every device                   | 248.5        | 238.9        |
+| schematic, sinks in 1 um fingers                            | 245.7        | 235.0        |
+| schematic, input pair in 5 um fingers                       | 244.8        | 234.0        |
+| schematic, extracted wiring of 17 OTA nets added to vss     | 220.6        | 228.7        |
+| extracted (``signoff sim``)                                 | 200.2        | 137.6        |
+| extracted, pre_layout = 1                                   | 151.8        | 176.2        |
+| extracted, xota_xa to xota_xb coupling removed              | 203.9        | 161.0        |
+| extracted, on to xota_xa coupling removed                   | 191.2        | 137.5        |
+| extracted, wiring of the booster nets removed               | 236.5        | 221.7        |
+| extracted, wiring of xa, xb, sa, sb, ya and yb removed      | 230.8        | 212.8        |
+| extracted, wiring of every OTA net removed                  | 239.3        | 226.5        |
+| extracted, schematic loads in place of all wiring           | 238.3        | 225.4        |
+
+Both netlists slew at nearly the same rate. After the slew the schematic
+keeps a slow part with a time constant of about 30 ns, still 12% of the step
+100 ns into p2, and its last crossing of the 0.1% band sets the figure. The
+size and sign of this part depend on the capacitance of the OTA's inner
+nets (fold nodes, cascode sources and booster nodes), which carry 30 fF to
+240 fF of wiring in the layout. The schematic has no estimated load on any of
+them, because its loads sit on the plate nets and outputs only. In the
+extracted netlist the slow part nearly cancels, so it enters the band sooner.
+Without the OTA's wiring, the extracted devices settle in 239.3 ns, close to
+the schematic.
+
+The extraction is therefore correct, and the junction estimate of the
+schematic is not the cause. The schematic lacks estimated loads on the OTA's
+inner nets, and integrator1.sch was left unchanged. Because the slow part is
+near cancellation in the layout, the extracted figure moves by tens of
+nanoseconds with a few femtofarads (137.6 ns to 203.9 ns in the table).
+
+8.12 Mirrored OTA and bias rows
+-------------------------------
+
+The OTA and bias rows are now mirrored about the centre line of the unit
+array. Every pair of rows (MNC1 and MNC2, the output choppers, the booster
+mirrors, inputs and tails, MPC1 and MPC2, the two halves of the bias mirror)
+is placed at the same distance from the line, with the right row drawn as
+the left one with the A and B nets exchanged. The shared bias devices,
+inverters and common-mode feedback switches are split evenly between the two
+sides. The sink pair is drawn as two blocks of two rows at the ends of the
+NMOS line, and the right block is the left one mirrored with xa and xb
+exchanged. The input pair is centred on the line, and the rails of xa and xb
+change places in its second row, so that each meets the tail rail once. In
+the band the paired nets are ordered symmetrically about an empty track
+between on and op, and empty tracks keep op and on apart from the fold
+nodes.
+
+The cell measures 735.9 um by 286.7 um, because the NMOS line is wider and
+the feedback and vcmx capacitors and the resistors now lie beyond the right
+edge of the array. KLayout's DRC is clean and LVS matches. The extracted
+wiring capacitance is given in the table below.
+
+| net          | second floorplan (fF) | mirrored (fF) |
+|--------------|-----------------------|---------------|
+| sump, sumn   | 95, 95                | 91, 93        |
+| tp, tn       | 58, 58                | 55, 56        |
+| ap, an       | 100, 107              | 95, 98        |
+| fp, fn       | 167, 169              | 185, 184      |
+| op, on       | 61, 63                | 36, 33        |
+| xota_xa, xb  | 240, 172              | 204, 201      |
+| xota_sa, sb  | 88, 100               | 77, 77        |
+| xota_ga, gb  | 92, 86                | 84, 78        |
+
+On the second floorplan on coupled 20 fF to xota_xa and op nothing to
+xota_xb. On the mirrored floorplan the largest remaining differences are
+between the gates and the tail (46 fF on ga, 41 fF on gb), where the gate
+bars of the input pair lie on opposite sides of its rows, and on op and on
+(rst 4.2 fF against 0.2 fF, vdd 1.8 fF against 7.3 fF). fp and fn grew by
+16 fF, because their tracks now run further to the feedback capacitors.
+
+int1_settle at tt on the extracted netlist of this floorplan, run with
+``signoff sim`` on the trial configuration of section 8.10, reached 222.9 ns
+(cycle 4) and 195.1 ns (cycle 7) against the 400 ns limit.
+
+8.13 TopMetal2 strap 1.995 um wide
+----------------------------------
+
+After the array moved, KLayout's deck flagged one TopMetal2 strap under
+TM2.a, because both ends of a strap were snapped to the grid after the
+width was added, and the strap came out 1.995 um wide. The ends are now
+snapped first.
