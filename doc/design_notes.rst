@@ -722,7 +722,7 @@ edited, and their figures are given in the table below.
 | extracted, wiring of every OTA net removed                  | 239.3        | 226.5        |
 | extracted, schematic loads in place of all wiring           | 238.3        | 225.4        |
 
-Both netlists slew at nearly the same rate. After the slew the schematic
+The two netlists slew at rates within 10% of each other. After the slew the schematic
 keeps a slow part with a time constant of about 30 ns, still 12% of the step
 100 ns into p2, and its last crossing of the 0.1% band sets the figure. The
 size and sign of this part depend on the capacitance of the OTA's inner
@@ -772,8 +772,8 @@ wiring capacitance is given in the table below.
 | xota_sa, sb  | 88, 100               | 77, 77        |
 | xota_ga, gb  | 92, 86                | 84, 78        |
 
-On the second floorplan on coupled 20 fF to xota_xa and op nothing to
-xota_xb. On the mirrored floorplan the largest remaining differences are
+On the second floorplan, on coupled 20 fF to xota_xa, while op coupled
+under 0.1 fF to xota_xb. On the mirrored floorplan the largest remaining differences are
 between the gates and the tail (46 fF on ga, 41 fF on gb), where the gate
 bars of the input pair lie on opposite sides of its rows, and on op and on
 (rst 4.2 fF against 0.2 fF, vdd 1.8 fF against 7.3 fF). fp and fn grew by
