@@ -45,7 +45,7 @@ compose heldp1 values 1 1 1 1 1 1 1 1 1 1 0 0 1
 let closed = 0
 let k = 0
 save $held vdd fp fn
-tran 2n 5u 0 10n
+tran 1n 5u 0 10n
 meas tran vdd_v find v(vdd) at=1u
 set vdd_v = $&vdd_v
 alter @vrst[pwl]   = [ 0 0 1 0 ]

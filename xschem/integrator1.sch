@@ -107,6 +107,35 @@ C {sg13g2_pr/cap_cmim.sym} 1000 -650 0 0 {name=CI1N model=cap_cmim w=100u l=100u
 C {lab_pin.sym} 1000 -680 0 1 {name=l47 sig_type=std_logic lab=sumn}
 C {lab_pin.sym} 1000 -620 0 1 {name=l48 sig_type=std_logic lab=fn}
 T {as CI1P} 1060 -670 0 0 0.25 0.25 {}
+T {OTA input isolation} 900 -1000 0 0 0.3 0.3 {}
+T {The OTA gates are cut from the sum nodes between p2 and p1, so the chopper swaps
+them while they still hold the settled end of p2. Swapped a few ns after p2d falls,
+they carried the load's kick on x1 across the sum nodes, a leak that grew x1 by
+0.09% a cycle and gave +0.5% of X to Y ratio error.} 900 -1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -900 0 0 {name=MIS1 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 -930 0 1 {name=l108 sig_type=std_logic lab=sump}
+C {lab_pin.sym} 1380 -900 0 0 {name=l109 sig_type=std_logic lab=p1}
+C {lab_pin.sym} 1420 -870 0 1 {name=l110 sig_type=std_logic lab=sumpi}
+C {lab_pin.sym} 1420 -900 0 1 {name=l111 sig_type=std_logic lab=vss}
+T {as the input chopper switches} 1460 -920 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -900 0 0 {name=MIS2 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 -930 0 1 {name=l112 sig_type=std_logic lab=sump}
+C {lab_pin.sym} 1680 -900 0 0 {name=l113 sig_type=std_logic lab=p2}
+C {lab_pin.sym} 1720 -870 0 1 {name=l114 sig_type=std_logic lab=sumpi}
+C {lab_pin.sym} 1720 -900 0 1 {name=l115 sig_type=std_logic lab=vss}
+T {as MIS1} 1760 -920 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -700 0 0 {name=MIS3 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 -730 0 1 {name=l116 sig_type=std_logic lab=sumn}
+C {lab_pin.sym} 1380 -700 0 0 {name=l117 sig_type=std_logic lab=p1}
+C {lab_pin.sym} 1420 -670 0 1 {name=l118 sig_type=std_logic lab=sumni}
+C {lab_pin.sym} 1420 -700 0 1 {name=l119 sig_type=std_logic lab=vss}
+T {as MIS1} 1460 -720 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -700 0 0 {name=MIS4 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 -730 0 1 {name=l120 sig_type=std_logic lab=sumn}
+C {lab_pin.sym} 1680 -700 0 0 {name=l121 sig_type=std_logic lab=p2}
+C {lab_pin.sym} 1720 -670 0 1 {name=l122 sig_type=std_logic lab=sumni}
+C {lab_pin.sym} 1720 -700 0 1 {name=l123 sig_type=std_logic lab=vss}
+T {as MIS1} 1760 -720 0 0 0.25 0.25 {}
 T {reset} -800 -450 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -800 -350 0 0 {name=MRO l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -780 -380 0 1 {name=l49 sig_type=std_logic lab=op}
@@ -132,8 +161,8 @@ which then recover only through the Cs1 charge each cycle.} 900 -450 0 0 0.2 0.2
 C {integrator1_ota.sym} 0 -300 0 0 {name=xota}
 C {lab_pin.sym} -100 -300 0 0 {name=l57 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -100 -280 0 0 {name=l58 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -100 -260 0 0 {name=l59 sig_type=std_logic lab=sumn}
-C {lab_pin.sym} -100 -240 0 0 {name=l60 sig_type=std_logic lab=sump}
+C {lab_pin.sym} -100 -260 0 0 {name=l59 sig_type=std_logic lab=sumni}
+C {lab_pin.sym} -100 -240 0 0 {name=l60 sig_type=std_logic lab=sumpi}
 C {lab_pin.sym} -100 -220 0 0 {name=l61 sig_type=std_logic lab=op}
 C {lab_pin.sym} -100 -200 0 0 {name=l62 sig_type=std_logic lab=on}
 C {lab_pin.sym} -100 -180 0 0 {name=l63 sig_type=std_logic lab=cmc}

@@ -31,19 +31,19 @@ C {sg13g2_pr/cap_cmim.sym} 400 -500 0 0 {name=CSN model=cap_cmim w=14.1u l=14.1u
 C {lab_pin.sym} 400 -530 0 1 {name=l7 sig_type=std_logic lab=tan}
 C {lab_pin.sym} 400 -470 0 1 {name=l8 sig_type=std_logic lab=ban}
 T {refresh, 0.3 pF} 460 -520 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -250 0 0 {name=MS1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -250 0 0 {name=MS1 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -280 0 1 {name=l9 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 80 -250 0 0 {name=l10 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 120 -220 0 1 {name=l11 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 120 -250 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {minimum charge, L = 1 um} 160 -270 0 0 0.25 0.25 {}
+T {narrowest device, low injection into cmc} 160 -270 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -100 0 0 {name=MS2 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -130 0 1 {name=l13 sig_type=std_logic lab=bap}
 C {lab_pin.sym} 80 -100 0 0 {name=l14 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 120 -70 0 1 {name=l15 sig_type=std_logic lab=vocm}
 C {lab_pin.sym} 120 -100 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {as MS1} 160 -120 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -250 0 0 {name=MS3 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {minimum charge, L = 1 um} 160 -120 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -250 0 0 {name=MS3 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -280 0 1 {name=l17 sig_type=std_logic lab=tan}
 C {lab_pin.sym} 380 -250 0 0 {name=l18 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 420 -220 0 1 {name=l19 sig_type=std_logic lab=vbn}
@@ -54,8 +54,8 @@ C {lab_pin.sym} 420 -130 0 1 {name=l21 sig_type=std_logic lab=ban}
 C {lab_pin.sym} 380 -100 0 0 {name=l22 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 420 -70 0 1 {name=l23 sig_type=std_logic lab=vocm}
 C {lab_pin.sym} 420 -100 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {as MS1} 460 -120 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -250 0 0 {name=MS5 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as MS2} 460 -120 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -250 0 0 {name=MS5 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -280 0 1 {name=l25 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 680 -250 0 0 {name=l26 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 720 -220 0 1 {name=l27 sig_type=std_logic lab=cmc}
@@ -66,8 +66,8 @@ C {lab_pin.sym} 720 -130 0 1 {name=l29 sig_type=std_logic lab=bap}
 C {lab_pin.sym} 680 -100 0 0 {name=l30 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 720 -70 0 1 {name=l31 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 720 -100 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {as MS1} 760 -120 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -250 0 0 {name=MS7 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as MS2} 760 -120 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -250 0 0 {name=MS7 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -280 0 1 {name=l33 sig_type=std_logic lab=tan}
 C {lab_pin.sym} 980 -250 0 0 {name=l34 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 1020 -220 0 1 {name=l35 sig_type=std_logic lab=cmc}
@@ -78,7 +78,7 @@ C {lab_pin.sym} 1020 -130 0 1 {name=l37 sig_type=std_logic lab=ban}
 C {lab_pin.sym} 980 -100 0 0 {name=l38 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 1020 -70 0 1 {name=l39 sig_type=std_logic lab=fn}
 C {lab_pin.sym} 1020 -100 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {as MS1} 1060 -120 0 0 0.25 0.25 {}
+T {as MS2} 1060 -120 0 0 0.25 0.25 {}
 T {estimated loads} -900 100 0 0 0.3 0.3 {}
 T {sg13_lv junction areas come from w and ng (ad, as, pd, ps left at 0)} -900 40 0 0 0.3 0.3 {}
 C {capa.sym} -700 200 0 0 {name=CW1 m=1 value=10f footprint=1206 device="ceramic capacitor"}

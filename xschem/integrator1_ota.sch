@@ -80,13 +80,13 @@ C {lab_pin.sym} 480 -250 0 0 {name=l38 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 520 -280 0 1 {name=l39 sig_type=std_logic lab=yb}
 C {lab_pin.sym} 520 -250 0 1 {name=l40 sig_type=std_logic lab=vdd}
 T {matched half of MPC1} 560 -270 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -500 0 0 {name=MPS1 l=2u w=4u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -500 0 0 {name=MPS1 l=4u w=4u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -470 0 1 {name=l41 sig_type=std_logic lab=ya}
 C {lab_pin.sym} 180 -500 0 0 {name=l42 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 220 -530 0 1 {name=l43 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 -500 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {output source, 10 uA} 260 -520 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -500 0 0 {name=MPS2 l=2u w=4u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+T {output source, 10 uA, 4 um long units to cut its flicker fourfold} 260 -520 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -500 0 0 {name=MPS2 l=4u w=4u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -470 0 1 {name=l45 sig_type=std_logic lab=yb}
 C {lab_pin.sym} 480 -500 0 0 {name=l46 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 520 -530 0 1 {name=l47 sig_type=std_logic lab=vdd}

@@ -30,6 +30,11 @@ xdut vdd 0 xp xn yp yn p1 p1d p1x p1y p2 p2d ch chb rst vcmi vocm ibias1 op on f
 * control node gets a current that sets its output common mode near vocm. The
 * currents are gone from 21 ns, before the first clock edge. Turned off at
 * 1 ns, they made the first time step fail in some corners.
+* OTA1's current sets the voltage across its sense capacitors to vocm - vbn,
+* the value that the refresh capacitors bring each cycle. Aimed at vocm
+* itself, with 10 nA/V against the switch leakage at 125 C, it left the output
+* common mode 30 to 50 mV from its periodic value, which Ci1 carried to the
+* sum nodes for about ten cycles after reset.
 vstart start 0 pwl(0 1 20n 1 21n 0)
-bstart1 0 xdut.cmc    i = 10n * ((v(op) + v(on)) / 2 - v(vocm)) * v(start)
+bstart1 0 xdut.cmc    i = 100n * ((v(op) + v(on)) / 2 - v(xdut.cmc) - v(vocm) + v(xdut.vbn)) * v(start)
 bstart2 0 xload2.ctrl i = 10n * ((v(x2p) + v(x2n)) / 2 - v(vocm)) * v(start)
