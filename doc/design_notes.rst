@@ -460,6 +460,79 @@ total is 1.39e-10 V^2 at tt and 1.88e-10 V^2 at ss_hot, above the project's
 1.6e-10 V^2, and the PMOS output sources and the boost amplifiers' pairs set
 most of it.
 
+6.11 Chopper swapped the OTA gates during the load's kick
+---------------------------------------------------------
+
+With X = 0 sampled after a preset of 0.231 V, int1_sample's x1 rose by about
+0.2 mV a cycle at tt with the chopper running and fell by 0.02 mV with it
+held. The chopper changed state 1 to 4 ns after p2d fell, when ffsum's p2d
+switches had just kicked x1 and the sum nodes still carried about 1.2 mV of
+it. The input chopper then carried the charge of the input pair's gates,
+held at that difference, to the opposite sum nodes, an error that follows
+x1. With the bench's chopper edges moved to 1100 to 1490 ns the ratio error
+was -0.0011 to -0.0008, at 1502 ns +0.0059 and at 1506 ns +0.0158. MS1 and
+MS2 at 3u/0.5u left it at +0.0053, and a 0.75 um input pair gave +0.0038.
+
+Four 5u/0.13u switches (MIS1 to MIS4) now join the sum nodes to the OTA
+inputs in p1 and in p2 only, so the gates are cut off when p2 falls, before
+p2d, and are swapped holding the settled end of p2. This was the second
+attempt at int1_sample_ratio (the first is in 6.8). The ratio error is
+-0.0009 at tt, -0.0015 at ss_hot, -0.0006 at ss_cold and -0.0010 at
+ff_cold (runs build/signoff/f_int1_sample_CORNER).
+
+6.12 Loop bench read the input common mode during start-up
+----------------------------------------------------------
+
+int1_loop reads its operating points 3 to 12 cycles after rst falls. Run for
+40 us with X = 0, the first cut settled at -13.8 mV (p1) and +10.0 mV (p2) at
+ff_cold and at -4.6 and +5.5 mV at ss_hot, so the 23 mV read at ss_hot came
+from the start. At the operating point the bench's helper left the output
+common mode 28 mV (ss_hot) to 44 mV (ff_cold) above vocm, because 10 nA/V
+did not hold cmc against the switch leakage at 125 C and vocm is not the
+periodic value. The CMFB took about five cycles to settle, and Ci1 carried
+the drift to the sum nodes, whose common mode recovers only through Cs1 and
+vcmx over about ten cycles. The 1u/1u CMFB switches on cmc also stepped the
+output common mode by 21 mV between p1 and p2 at ff_cold.
+
+MS1, MS3, MS5 and MS7 of the CMFB are now 0.15u/0.5u, which cut that step to
+about 4 mV and left the periodic input common mode at +2.6 to +3.4 mV in p1
+and +5.5 to +10 mV in p2 at every corner. OTA1's start current now sets the
+voltage across the sense capacitors to vocm - vbn with 100 nA/V. At 1 uA/V
+the ss_cold operating point failed. This was the second attempt at
+int1_loop_opp_in_cm (the first was the bench start state). The figure is
+7.3 mV at tt, 4.6 mV at ss_hot, 5.1 mV at ss_cold and 11.0 mV at ff_cold
+(runs build/signoff/f_int1_loop_CORNER, and c_int1_loop_ss_cold).
+
+6.13 Flicker left by the chopper
+--------------------------------
+
+At ss_hot the first cut left 1.05e-10 V^2 of flicker outside the chopper,
+of which the PMOS output sources MPS1 and MPS2 gave 6.7e-11, the boost
+amplifiers' input pairs 2.8e-11 and their mirrors 1.0e-11, and the sampled
+noise added 7.9e-11. MPS1 and MPS2 are now 16 units of 4u/4u each instead of
+8 units of 4u/2u, the same W/L in four times the area. This was the first
+attempt at int1_noise_chopped. The chopped estimate is 1.41e-10 V^2 at
+ss_hot, 1.08e-10 at tt, 8.2e-11 at ss_cold and 8.6e-11 at ff_cold (runs
+build/signoff/e_int1_noise_CORNER).
+
+With the new sources, int1_noise stopped at its first time step at ss_hot
+with a 2 ns print step, and also with a 5 ns or 20 ns step limit. With 1 ns
+or 3 ns it ran, and the bench now uses 1 ns.
+
+6.14 First time step, still open
+--------------------------------
+
+In the runs that stopped at their first time step during this work, the
+operating point had left the comparator's output latch (q and qb) at its
+metastable point, 0.584 V on both at ss_hot, despite the bench's .nodeset,
+after ngspice had fallen back to gmin stepping. An .ic on q and qb stopped
+at the first step instead. A separate 100 ohm driver for each load on p1,
+10 ohm for rp1, or 0.1 fF on every node (cshunt) each let one stopped run
+through, while cshunt stopped int1_noise at tt and ss_cold and int1_loop at
+ss_cold on other nodes (the E source of the noise deck and an internal node
+of the bias cell's rppd). The cause is not found, and int1_loop_gain_mismatch
+was not rerun.
+
 7. Crossings
 ============
 

@@ -108,10 +108,9 @@ C {lab_pin.sym} 1000 -680 0 1 {name=l47 sig_type=std_logic lab=sumn}
 C {lab_pin.sym} 1000 -620 0 1 {name=l48 sig_type=std_logic lab=fn}
 T {as CI1P} 1060 -670 0 0 0.25 0.25 {}
 T {OTA input isolation} 900 -1000 0 0 0.3 0.3 {}
-T {The OTA gates are cut from the sum nodes between p2 and p1, so the chopper swaps
-them while they still hold the settled end of p2. Swapped a few ns after p2d falls,
-they carried the load's kick on x1 across the sum nodes, a leak that grew x1 by
-0.09% a cycle and gave +0.5% of X to Y ratio error.} 900 -1300 0 0 0.2 0.2 {}
+T {The OTA gates are cut off from the sum nodes from the fall of p2 to the rise of p1,
+so the chopper swaps them holding the settled end of p2. Swapped just after p2d falls,
+they carried the load's kick on x1 across the sum nodes and gave +0.5% of ratio error.} 900 -1300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -900 0 0 {name=MIS1 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -930 0 1 {name=l108 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 1380 -900 0 0 {name=l109 sig_type=std_logic lab=p1}
