@@ -18,8 +18,8 @@ array set size {
     MNC2    {32      1       4    1}
     MPC1    {32      2       8    1}
     MPC2    {32      2       8    1}
-    MPS1    {4       2       1    8}
-    MPS2    {4       2       1    8}
+    MPS1    {4       4       1    16}
+    MPS2    {4       4       1    16}
     MPA     {4       2       1    2}
     MNAC    {24      3       4    1}
     MNA     {3.7     4       2    1}
@@ -39,6 +39,7 @@ array set size {
     MBDA    {2       2       1    1}
     MBDB    {2       2       1    1}
     MCI     {5       0.13    1    1}
+    MIS     {5       0.13    1    1}
     MCO     {8       0.13    1    1}
     MIP     {2       0.13    1    1}
     MIN     {1       0.13    1    1}
@@ -49,6 +50,7 @@ array set size {
     MRO     {4       1       1    1}
     MRI     {2       1       1    1}
     MSC     {1       1       1    1}
+    MSCN    {0.15    0.5     1    1}
 }
 
 # name      side (um)
@@ -181,11 +183,16 @@ proc stub {net x1 x2 y} {
 # Transistor row
 # ----------------------------------------------------------------------------
 
+# Fingers narrower than a contact get a diffusion tab around each contact, and
+# the wider spacing keeps the tabs 0.07 um from the gates (Gat.d).
+proc spacing {wf} { expr {$wf < 0.3 ? 0.44 : 0.40} }
+
 # One active strip. gates holds a letter a finger: a (bar below), b (bar above)
 # or d (dummy tied to both sides). slots maps each net to a rail, b0 b1 .. below
-# and t0 t1 .. above. Returns the x of the row's right end.
-proc row {kind x0 y0 wf l gates diffs slots gatea gateb bulk} {
-    set sd 0.40
+# and t0 t1 .. above. The rails of nets in inner get no stub to the band. Returns
+# the x of the row's right end.
+proc row {kind x0 y0 wf l gates diffs slots gatea gateb bulk {inner {}}} {
+    set sd [spacing $wf]
     set nf [string length $gates]
     if {[llength $diffs] != $nf + 1} { error "row at $x0: $nf fingers and [llength $diffs] diffusions" }
     if {$kind eq "n"} {
@@ -258,10 +265,19 @@ proc row {kind x0 y0 wf l gates diffs slots gatea gateb bulk} {
     # Contacts and Metal1 columns
     for {set i 0} {$i <= $nf} {incr i} {
         set dx [expr {$x0 + $i * ($sd + $l)}]
+        set cx [expr {$dx + $sd / 2}]
         set net [lindex $diffs $i]
-        rect $cont [expr {$dx + 0.12}] [expr {$y0 + 0.07}] [expr {$dx + 0.28}] [expr {$top - 0.07}]
-        set lo [expr {$y0 + 0.02}]
-        set hi [expr {$top - 0.02}]
+        if {$wf < 0.3} {
+            set yc [expr {$y0 + $wf / 2}]
+            rect $diff [expr {$cx - 0.15}] [expr {$yc - 0.15}] [expr {$cx + 0.15}] [expr {$yc + 0.15}]
+            rect $cont [expr {$cx - 0.08}] [expr {$yc - 0.08}] [expr {$cx + 0.08}] [expr {$yc + 0.08}]
+            set lo [expr {$yc - 0.13}]
+            set hi [expr {$yc + 0.13}]
+        } else {
+            rect $cont [expr {$cx - 0.08}] [expr {$y0 + 0.07}] [expr {$cx + 0.08}] [expr {$top - 0.07}]
+            set lo [expr {$y0 + 0.02}]
+            set hi [expr {$top - 0.02}]
+        }
         if {[string index $gates [expr {$i - 1}]] eq "d" || [string index $gates $i] eq "d"} {
             set hi [expr {$top + 0.36}]
         }
@@ -270,10 +286,10 @@ proc row {kind x0 y0 wf l gates diffs slots gatea gateb bulk} {
             set rc [expr {($r1 + $r2) / 2}]
             set lo [expr {min($lo, $rc - 0.15)}]
             set hi [expr {max($hi, $rc + 0.15)}]
-            square via1 [expr {$dx + 0.2}] $rc 0.1
-            lappend span($net) [expr {$dx + 0.2}]
+            square via1 $cx $rc 0.1
+            lappend span($net) $cx
         }
-        rect m1 [expr {$dx + 0.07}] $lo [expr {$dx + 0.33}] $hi
+        rect m1 [expr {$cx - 0.13}] $lo [expr {$cx + 0.13}] $hi
     }
 
     # Rail segments, each with its stub to the band
@@ -284,7 +300,7 @@ proc row {kind x0 y0 wf l gates diffs slots gatea gateb bulk} {
         set s2 [expr {[lindex $xs end] + 0.2}]
         if {$s2 - $s1 < 1.2} { set s2 [expr {$s1 + 1.2}] }
         rect m2 $s1 $r1 $s2 $r2
-        stub $net $s1 $s2 [expr {($r1 + $r2) / 2}]
+        if {$net ni $inner} { stub $net $s1 $s2 [expr {($r1 + $r2) / 2}] }
         lappend ::rails [list $net $s1 $s2 [expr {($r1 + $r2) / 2}]]
     }
 
@@ -337,7 +353,25 @@ set gap 5.0
 # switches, which is also the centre line of the unit array. Each pair of rows
 # lies at the same distance from it, so both sides of the OTA see the same
 # wiring.
-proc span {nf l} { expr {$nf * (0.40 + $l) + 0.40} }
+proc span {nf l {wf 1.0}} {
+    set sd [spacing $wf]
+    expr {$nf * ($sd + $l) + $sd}
+}
+
+# Rails of one net from x1 to x2, which must share one height, joined in Metal2
+proc link {net x1 x2} {
+    set xs {}
+    set ys {}
+    foreach one $::rails {
+        lassign $one other s1 s2 ry
+        if {$other ne $net || $s1 < $x1 || $s2 > $x2} continue
+        lappend xs $s1 $s2
+        lappend ys $ry
+    }
+    if {[llength [lsort -unique -real $ys]] != 1} { error "rails of $net not level" }
+    set ry [lindex $ys 0]
+    rect m2 [tcl::mathfunc::min {*}$xs] [expr {$ry - 0.2}] [tcl::mathfunc::max {*}$xs] [expr {$ry + 0.2}]
+}
 
 # Two rows, the first left of the centre line and the second right of it, at
 # the distance held in the named variable, which then moves past both. Each
@@ -356,21 +390,31 @@ set ytop [expr {$band0 - 8.0}]
 set blocky [expr {$ytop - 2 * $rowpitch}]
 set ny [expr {$blocky + 2.6}]
 
-# Switches on the plate nets, mirrored about the line between MT and MRI
+# Switches on the plate nets, mirrored about the line between MT and MRI. The
+# input switches sit against the input choppers to keep sumpi and sumni short.
+set near 3.0
 set x 0.0
 set xstart $x
 set x [expr {[row n $x $ny [W MSC] [L MSC] a {cbap fp} {cbap b0 fp b1} p1 {} vss] + $gap}]
 set x [expr {[row n $x $ny [W MX] [L MX] ab {xp ap yn} {xp b0 ap b1 yn b2} p1x p1y vss] + $gap}]
+set from $x
 set x [expr {[row n $x $ny [W MS] [L MS] a {tp sump} {tp b0 sump b1} p2 {} vss] + $gap}]
-set x [expr {[row n $x $ny [W MCI] [L MCI] ab {ga sump gb} {ga b0 sump b1 gb b2} ch chb vss] + $gap}]
+set x [expr {[row n $x $ny [W MIS] [L MIS] ab {sump sumpi sump} {sumpi b0 sump b1} p1 p2 vss {sump sumpi}] + $near}]
+set x [expr {[row n $x $ny [W MCI] [L MCI] ab {ga sumpi gb} {sumpi b0 ga b1 gb b2} ch chb vss {sumpi}] + $gap}]
+link sump $from $x
+link sumpi $from $x
 set x [expr {[row n $x $ny [W MR] [L MR] aa {ap vcmx an} {ap b0 vcmx b1 an b2} p2d {} vss] + $gap}]
 set x [expr {[row n $x $ny [W MT] [L MT] aa {tp vcmi tn} {tp b0 vcmi b1 tn b2} p1 {} vss]}]
 set xm [expr {$x + $gap / 2}]
 set x [expr {$x + $gap}]
 set x [expr {[row n $x $ny [W MRI] [L MRI] aa {sump vcmi sumn} {sump b0 vcmi b1 sumn b2} rst {} vss] + $gap}]
 set x [expr {[row n $x $ny [W MRO] [L MRO] a {op on} {op b0 on b1} rst {} vss] + $gap}]
-set x [expr {[row n $x $ny [W MCI] [L MCI] ab {gb sumn ga} {gb b0 sumn b1 ga b2} ch chb vss] + $gap}]
+set from $x
+set x [expr {[row n $x $ny [W MCI] [L MCI] ab {gb sumni ga} {sumni b0 gb b1 ga b2} ch chb vss {sumni}] + $near}]
+set x [expr {[row n $x $ny [W MIS] [L MIS] ba {sumn sumni sumn} {sumni b0 sumn b1} p1 p2 vss {sumn sumni}] + $gap}]
 set x [expr {[row n $x $ny [W MS] [L MS] a {sumn tn} {tn b0 sumn b1} p2 {} vss] + $gap}]
+link sumni $from $x
+link sumn $from $x
 set x [expr {[row n $x $ny [W MX] [L MX] ba {yp an xn} {xn b0 an b1 yp b2} p1x p1y vss] + $gap}]
 set x [expr {[row n $x $ny [W MSC] [L MSC] a {fn cban} {cban b0 fn b1} p1 {} vss] + $gap}]
 set dist [expr {max($x - $xm, $xm - $xstart + 1.0 + $gap)}]
@@ -405,13 +449,13 @@ mirror dist [span [fingers MNA] [L MNA]] {
 }
 mirror dist [span 2 [L MIN]] {
     row n $x $ny [W MIN] [L MIN] ab {ocha vss ochb} {vss b0 ocha b1 ochb b2} chb ch vss
-} [span 2 [L MSC]] {
-    row n $x $ny [W MSC] [L MSC] aa {ctap vbn ctan} {ctap b0 vbn b1 ctan b2} p2 {} vss
+} [span 2 [L MSCN] [W MSCN]] {
+    row n $x $ny [W MSCN] [L MSCN] aa {ctap vbn ctan} {ctap b0 vbn b1 ctan b2} p2 {} vss
 }
 mirror dist [span 2 [L MSC]] {
     row n $x $ny [W MSC] [L MSC] aa {cbap vocm cban} {cbap b0 vocm b1 cban b2} p2 {} vss
-} [span 2 [L MSC]] {
-    row n $x $ny [W MSC] [L MSC] aa {ctap cmc ctan} {ctap b0 cmc b1 ctan b2} p1 {} vss
+} [span 2 [L MSCN] [W MSCN]] {
+    row n $x $ny [W MSCN] [L MSCN] aa {ctap cmc ctan} {ctap b0 cmc b1 ctan b2} p1 {} vss
 }
 
 # Sink pair in two blocks of two rows, one at each end. The right block is the
@@ -483,12 +527,19 @@ mirror dist [span 2 [L MBIA]] {
     well
 } 4.0
 
-# Cascode sources, booster tails and the bias rows share the vdd well potential
+# Cascodes, output sources, booster tails and bias rows share the vdd well potential
 mirror dist [span [fingers MPC1] [L MPC1]] {
     device p $x [expr {$py + 4.0}] MPC1 ya op vcp vdd
     well
 } [span [fingers MPC2] [L MPC2]] {
     device p $x [expr {$py + 4.0}] MPC2 yb on vcp vdd
+    well
+} 2.0
+mirror dist [span [fingers MPS1] [L MPS1]] {
+    device p $x [expr {$py + 4.0}] MPS1 vdd ya ibias vdd
+    well
+} [span [fingers MPS2] [L MPS2]] {
+    device p $x [expr {$py + 4.0}] MPS2 vdd yb ibias vdd
     well
 } 2.0
 mirror dist [span [fingers MBTA] [L MBTA]] {
@@ -514,11 +565,11 @@ proc biasrow {x groups} {
     row p $x [expr {$::py + 4.0}] [finger MPR] [L MPR] $gates $diffs $slots ibias {} vdd
     well
 }
-set left  {ya 8 pm 2 ibias 4 tail 14}
-set right {tail 14 ibias 4 vbn 2 yb 8 vcn 1}
-mirror dist [span 28 [L MPR]] {
+set left  {pm 2 ibias 4 tail 14}
+set right {tail 14 ibias 4 vbn 2 vcn 1}
+mirror dist [span 20 [L MPR]] {
     biasrow $x $left
-} [span 29 [L MPR]] {
+} [span 21 [L MPR]] {
     biasrow $x $right
 } 2.0
 
