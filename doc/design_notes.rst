@@ -623,8 +623,9 @@ The figures in this section come from ``make layout`` and from
 schematic is build/netlist/integrator1.spice without its CB and CW lines.
 Sections 8.1 to 8.4 were run on the layout of commit d25eec1, the first cut.
 Sections 8.5 to 8.11 were run on the second floorplan (commit 1eaf6cf),
-and sections 8.12 onwards on the mirrored floorplan (commit 6098599), which
-integrator1_layout.png shows.
+sections 8.12 and 8.13 on the mirrored floorplan (commit 6098599), and
+section 8.14 on the layout of commit b43a3f0, which integrator1_layout.png
+shows.
 
 8.1 Resistor ends missed by the Metal3 drops
 --------------------------------------------
@@ -863,3 +864,48 @@ After the array moved, KLayout's deck flagged one TopMetal2 strap under
 TM2.a, because both ends of a strap were snapped to the grid after the
 width was added, and the strap came out 1.995 um wide. The ends are now
 snapped first.
+
+8.14 Input switches and the merged schematic
+--------------------------------------------
+
+The layout was brought to the schematic of sections 6.11 to 6.13. On each
+side, MIS1 and MIS2 (MIS3 and MIS4) form one row of two fingers, 3 um
+outside the input chopper MCI, with the sum node on the outer diffusions
+and sumpi (sumni) on the shared middle one. sumpi and sumni have no track
+in the band. Their rails are joined to the chopper's rail in Metal2 beside
+the rows, and the sum node reaches the new row the same way from the rail
+of MS. MPS1 and MPS2 left the bias rows and are drawn as two mirrored rows
+of 16 fingers of 4u/4u beside MPC1 and MPC2. MS1, MS3, MS5 and MS7 of the
+CMFB are 0.15u/0.5u. A finger narrower than a contact gets a 0.3 um
+diffusion tab around each contact, and its gates are placed 0.44 um apart
+so that the tabs keep 0.07 um from the poly (Gat.d).
+
+The cell measures 740.5 um by 286.7 um. KLayout's DRC is clean and LVS
+matches. tests/faults/layout_via.patch was moved to the new lines, and with
+it applied LVS finds Cs1P split in two. The extracted wiring capacitance is
+given in the table below.
+
+| net          | mirrored (fF) | with input switches (fF) |
+|--------------|---------------|--------------------------|
+| sump, sumn   | 91, 93        | 91, 92                   |
+| sumpi, sumni | no net        | 5, 5                     |
+| tp, tn       | 55, 56        | 55, 56                   |
+| ap, an       | 95, 98        | 95, 98                   |
+| fp, fn       | 185, 184      | 187, 184                 |
+| op, on       | 36, 33        | 40, 30                   |
+| xota_xa, xb  | 204, 201      | 209, 209                 |
+| xota_sa, sb  | 77, 77        | 79, 79                   |
+| xota_ga, gb  | 84, 78        | 85, 79                   |
+| xota_ya, yb  | 25, 28        | 39, 39                   |
+| cmc          | 234           | 236                      |
+| vbn          | 101           | 123                      |
+
+The longer rows of MPS1 and MPS2 add about 12 fF to ya and yb. op now
+couples 6 fF to ya, where on couples 3 fF to yb, and this difference was
+not traced.
+
+int1_settle at tt, run with ``signoff sim`` on the trial configuration of
+section 8.10, reached 199.1 ns (cycle 4) and 173.8 ns (cycle 7) on the
+extracted netlist (run build/signoff/settle_mis) and 241.3 ns and 232.9 ns
+on the schematic with its estimated loads (run build/signoff/settle_sch_mis),
+against the 400 ns limit.
