@@ -900,9 +900,9 @@ given in the table below.
 | cmc          | 234           | 236                      |
 | vbn          | 101           | 123                      |
 
-The longer rows of MPS1 and MPS2 add about 12 fF to ya and yb. op now
-couples 6 fF to ya, where on couples 3 fF to yb, and this difference was
-not traced.
+ya and yb gained 11 to 14 fF, most of it to vdd along the longer rows of
+MPS1 and MPS2. op now couples 6 fF to ya, where on couples 3 fF to yb, and
+this difference was not traced.
 
 int1_settle at tt, run with ``signoff sim`` on the trial configuration of
 section 8.10, reached 199.1 ns (cycle 4) and 173.8 ns (cycle 7) on the
