@@ -39,26 +39,50 @@ xint2 vdd 0 x1p x1n p1 p1d p2 p2d rst vcmi vocm in2 x2p x2n x2p x2n integrator2
 * ----------------------------------------------------------------------------
 
 .control
-save i(vm1) i(vm2) v(vcmi) v(vocm) v(vdd) vdd#branch
-tran 20n 35u
+save i(vm1) i(vm2) v(vcmi) v(vocm) v(vdd)
 
-meas tran i1 avg i(vm1) from=32u to=35u
-meas tran i2 avg i(vm2) from=32u to=35u
-meas tran vcmi_avg avg v(vcmi) from=32u to=35u
-meas tran vocm_avg avg v(vocm) from=32u to=35u
-meas tran vdd_avg avg v(vdd) from=32u to=35u
+* The run stops at 24 us when the reference current has settled by then.
+* Otherwise it is repeated to 35 us and read there, so a late start-up
+* still gets its full figure.
+set accepted = 0
+foreach stop 24 35
+  if $accepted = 0
+    tran 20n {$stop}u
+    let last  = $stop*1e-6
+    let begin = last - 3e-6
+    let split = last - 1e-6
 
-* ibias1 mirrors the reference current, so its 90% crossing stands for it.
-* A missing crossing fails the figure.
-let threshold = 0.9 * i1
-let t90 = 1
-meas tran t90 when i(vm1)=$&threshold rise=1
-let t_us = t90 * 1e6
-let i1_ua = i1 * 1e6
-let i2_ua = i2 * 1e6
-let vcmi_ratio = vcmi_avg / vdd_avg
-let vocm_ratio = vocm_avg / vdd_avg
-print t_us i1_ua i2_ua vcmi_ratio vocm_ratio
+    meas tran i1 avg i(vm1) from=$&begin to=$&last
+    meas tran i1_early avg i(vm1) from=$&begin to=$&split
+    meas tran i1_late avg i(vm1) from=$&split to=$&last
+    meas tran i2 avg i(vm2) from=$&begin to=$&last
+    meas tran vcmi_avg avg v(vcmi) from=$&begin to=$&last
+    meas tran vocm_avg avg v(vocm) from=$&begin to=$&last
+    meas tran vdd_avg avg v(vdd) from=$&begin to=$&last
+
+    * ibias1 mirrors the reference current, so its 90% crossing stands for
+    * it. A missing crossing fails the figure.
+    let threshold = 0.9*i1
+    let t90 = 1
+    meas tran t90 when i(vm1)=$&threshold rise=1
+
+    let drift = abs(i1_late - i1_early)
+    if (t90 lt begin) and (drift lt 1e-3*abs(i1))
+      set accepted = 1
+    end
+    if $stop = 35
+      set accepted = 1
+    end
+    let stop_us = $stop
+  end
+end
+
+let t_us = t90*1e6
+let i1_ua = i1*1e6
+let i2_ua = i2*1e6
+let vcmi_ratio = vcmi_avg/vdd_avg
+let vocm_ratio = vocm_avg/vdd_avg
+print t_us i1_ua i2_ua vcmi_ratio vocm_ratio stop_us
 .endc
 
 .end

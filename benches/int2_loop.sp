@@ -20,7 +20,7 @@ rrst  rsts  rst  100
 xdiode1 ibias1 ibias1 vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=6
 
 * ----------------------------------------------------------------------------
-* x1 from integrator1, stepping x2 to +0.24 V, -0.24 V and back to 0
+* x1 from integrator1, stepping x2 to +0.24 V, back to 0 and to -0.24 V
 * ----------------------------------------------------------------------------
 
 * x1 moves in p2, as OTA1's output does. 10 kohm is about the closed-loop
@@ -28,11 +28,11 @@ xdiode1 ibias1 ibias1 vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=6
 ex1p  x1pc  0     vocm 0 1
 ex1n  x1nc  0     vocm 0 1
 vx1p  x1ps  x1pc  pwl(0 0  3.513u 0  3.514u  0.12  5.513u  0.12  5.514u 0
-+                      8.513u 0  8.514u -0.12 12.513u -0.12 12.514u 0
-+                     15.513u 0 15.514u  0.12 17.513u  0.12 17.514u 0)
++                      8.513u 0  8.514u -0.12 10.513u -0.12 10.514u 0
++                     13.513u 0 13.514u -0.12 15.513u -0.12 15.514u 0)
 vx1n  x1ns  x1nc  pwl(0 0  3.513u 0  3.514u -0.12  5.513u -0.12  5.514u 0
-+                      8.513u 0  8.514u  0.12 12.513u  0.12 12.514u 0
-+                     15.513u 0 15.514u -0.12 17.513u -0.12 17.514u 0)
++                      8.513u 0  8.514u  0.12 10.513u  0.12 10.514u 0
++                     13.513u 0 13.514u  0.12 15.513u  0.12 15.514u 0)
 rx1p  x1ps  ip    10k
 rx1n  x1ns  in    10k
 
@@ -134,8 +134,8 @@ set held_node = ( xdut.inp xdut.inn xdut.ctrl op on sp sn )
 set inner     = ( fa fb tail sa sb vnc vpc vbn )
 set inner_node = ( xdut.xota.fa xdut.xota.fb xdut.xota.tail xdut.xota.sa xdut.xota.sb
 +                 xdut.xota.vnc xdut.xota.vpc xdut.vbn )
-set presets   = ( plus minus zero )
-set cycles    = ( 7 14 20 )
+set presets   = ( plus zero minus )
+set cycles    = ( 7 12 17 )
 
 * Every measure adds to wanted, and to found when it gave a value. Any
 * shortfall turns every figure into a failing one at the end.
@@ -150,7 +150,7 @@ set found = 0
 * comparator starts in reset and not in evaluation with equal inputs.
 let supply = @vdd[dc]
 alter @vcmp[pulse] = [ 0 $&supply 4n 1n 1n 507n 1u ]
-tran 1n 21u 0 10n
+tran 1n 18u 0 10n
 set pss = $curplot
 let x2 = v(op) - v(on)
 
@@ -165,7 +165,7 @@ set wanted = $&count
 * x2 settling on the last step of each preset, to 0.1% of the step, taken
 * against x2 just before p2 falls
 set settle_ns = 0
-foreach cycle 5 12 17
+foreach cycle 5 10 15
   let t_begin = $cycle*1e-6 + 0.49e-6
   let t_rise = $cycle*1e-6 + 0.512e-6
   let t_end = $cycle*1e-6 + 0.99e-6
