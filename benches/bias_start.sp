@@ -35,15 +35,16 @@ xint1 vdd 0 xp xn yp yn p1 p1d p1x p1y p2 p2d ch chb rst vcmi vocm in1 x1p x1n x
 xint2 vdd 0 x1p x1n p1 p1d p2 p2d rst vcmi vocm in2 x2p x2n x2p x2n integrator2
 
 * ----------------------------------------------------------------------------
-* Currents, references and start-up time
+* Currents and start-up time
 * ----------------------------------------------------------------------------
 
 .control
-save i(vm1) i(vm2) v(vcmi) v(vocm) v(vdd)
+save i(vm1) i(vm2)
 
 * The run stops at 24 us when the reference current has settled by then.
 * Otherwise it is repeated to 35 us and read there, so a late start-up
-* still gets its full figure.
+* still gets its full figure. vcmi and vocm are not read, because behind
+* their decoupling capacitors they are still settling at 24 us.
 set accepted = 0
 foreach stop 24 35
   if $accepted = 0
@@ -56,9 +57,6 @@ foreach stop 24 35
     meas tran i1_early avg i(vm1) from=$&begin to=$&split
     meas tran i1_late avg i(vm1) from=$&split to=$&last
     meas tran i2 avg i(vm2) from=$&begin to=$&last
-    meas tran vcmi_avg avg v(vcmi) from=$&begin to=$&last
-    meas tran vocm_avg avg v(vocm) from=$&begin to=$&last
-    meas tran vdd_avg avg v(vdd) from=$&begin to=$&last
 
     * ibias1 mirrors the reference current, so its 90% crossing stands for
     * it. A missing crossing fails the figure.
@@ -80,9 +78,7 @@ end
 let t_us = t90*1e6
 let i1_ua = i1*1e6
 let i2_ua = i2*1e6
-let vcmi_ratio = vcmi_avg/vdd_avg
-let vocm_ratio = vocm_avg/vdd_avg
-print t_us i1_ua i2_ua vcmi_ratio vocm_ratio stop_us
+print t_us i1_ua i2_ua stop_us
 .endc
 
 .end
