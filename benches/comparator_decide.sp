@@ -102,11 +102,6 @@ xclk  vddk vss clk rst d db p1 p1d p1x p1y p2 p2d cmp ch chb clkgen
 xsumb vss t1p t1n t2p t2n p1 p2d vcmi vocm tp tn  ffsum
 xcmpb vddc vss tp tn cmp dt dtb                   comparator
 
-* Without start values on the RC nodes of its delay lines, clkgen made gmin
-* stepping fail at tt, ss_hot and ff_cold, and source stepping then took
-* about 3 s. The operating point it reaches is the same.
-.nodeset v(xclk.r1)=0 v(xclk.g1)=0 v(xclk.r2)={vdd} v(xclk.g2)={vdd}
-
 * Estimated switch-gate loads of both integrators
 cp1   p1   0  0.5p
 cp1d  p1d  0  0.3p
