@@ -480,8 +480,6 @@ The table gives the block figures that the locked and project rows bound.
 | int2_loop.out_cm_err_mv       | -17.3      | -2.8           | 12.1        | 17.1        |
 | int2_loop.hold_current_na     | 1.45       | 1.56           | 0.56        | 0.99        |
 | bias_start.t_us               | 7.97       | 8.36           | 8.71        | 8.40        |
-| comparator_decide.decide_margin_ns | 6.30  | 6.08           | 5.03        | 7.21        |
-| comparator_decide.chopper_errors   | 0     | 0              | 0           | no edge found |
 
 Every figure with a row is met except at ff_cold_wcs, where the
 comparator_decide run found no edge of ch or chb after reset, so the
@@ -686,3 +684,111 @@ are schematics. It reached 200.2 ns against the 400 ns limit, where the same
 bench on the schematic with its estimated loads reached 245.8 ns. The cause
 of the shorter time has not been analysed. The extracted netlist carries
 70 fF between xota_xa and xota_xb, which the schematic lacks.
+
+9. CPU time of the short block benches
+======================================
+
+In the clean-clone run, comparator_decide, bias_start and int2_loop took
+34.4, 17.5 and 2.8 of the 430 minutes, against a CI budget of 200 CPU
+minutes. The notes below cover what was changed in each deck and what was
+tried and dropped. Unless a note says otherwise, every figure is from the
+schematic at reltol = 1e-4, from
+``signoff sim signoff/aucratio.toml BENCH --corner C --samples 0`` of the old
+deck (commit d29b9c1) and of the new one.
+
+9.1 Operating point of comparator_decide
+----------------------------------------
+
+comparator_decide is unchanged. Its transient runs seven cycles, because
+path a decides seven fixed cases and path b takes its seven search steps
+beside them, so its length leaves nothing to cut.
+
+At tt, ss_hot and ff_cold its operating point fails both kinds of gmin
+stepping and is found by source stepping, after about 2600 iterations (3.7 s
+of a 50 s run at tt). The RC nodes of clkgen's delay lines (r1, g1, r2, g2)
+cause it. With start values on those four nodes, dynamic gmin stepping
+converged in about 220 iterations, every node printed from the operating
+point agreed to seven digits at the four corners, and the row figures at the
+four corners kept their values (offset_mv moved by one 0.5 mV step of the
+search at tt and ss_cold, where the matched comparator decides s = 0 on the
+numerical residue of the start). In the 30 mismatch samples at tt, however,
+sample 15 stopped on a time step too small at vocm at 3.26 us, while the same
+sample without the start values ran through (offset_mv 11.75 mV). The start
+values were therefore removed. Start values on both comparator latches did
+not help the operating point either.
+
+Two numerical changes were tried at tt and dropped. With reltol = 3e-4 the
+run took 2947 time points instead of 4080, but chopper_errors read 9 and
+chopper_nonoverlap_ns -0.68 (the divider lost its state, as in 7.2). A 5 ns
+print step in place of 1 ns left the number of time points unchanged.
+
+9.2 Length of bias_start
+------------------------
+
+ibias1 settles to within 1e-5 of its final value by 11 us at tt, and the run
+went on to 35 us. The deck now stops at 24 us and reads the currents over 21
+to 24 us. It keeps that run only if the 90% crossing of ibias1 lies before
+21 us and the mean of the last cycle is within 0.1% of the mean of the two
+cycles before. Otherwise it repeats the transient to 35 us and reads 32 to
+35 us as the old deck did, so a start-up between 21 and 30 us gets the old
+figure. stop_us prints which run was kept. Both branches were run on a small
+deck with a first-order current source, where a 23.2 us crossing was read from
+the 35 us run. t_us, i1_ua and i2_ua are unchanged to five digits at the four
+corners.
+
+The bench no longer prints vcmi and vocm as fractions of vdd. Behind their
+decoupling capacitors they settle far more slowly than the current. At
+ss_cold they read 0.2017 and 0.4112 over 21 to 24 us, against 0.2096 and
+0.4195 over 32 to 35 us, so a run short enough to save time cannot give their
+settled values. No row reads them.
+
+9.3 Preset order of int2_loop
+-----------------------------
+
+The presets ran plus, minus and zero, and the swing from +0.24 V to -0.24 V
+took four cycles of x1. They now run plus, zero and minus with two x1 cycles
+each, and the transient is 18 us long instead of 21 us. Each preset is still
+read after two held cycles and one cycle before the next x1 step. The zero
+preset is now reached from above, so x2_zero_mv reads -1.42 mV instead of
++0.02 mV at tt. The other figures moved by at most 0.6 mV (out_cm_err_mv at
+ff_cold, from 17.49 to 16.93 mV), 0.004 dB and 0.003 degree.
+
+A step limit of 50 ns in place of 10 ns saved 11% of the iterations at tt,
+but settle_ns went from 365 to 412 ns and hold_current_na from 1.16 to
+0.65 nA, so the limit stays at 10 ns.
+
+9.4 Figures and CPU time
+------------------------
+
+The row figures of the old and the new decks of bias_start and int2_loop at
+the four corners are given below (old / new). Every row keeps its verdict.
+
+| Figure                             | tt              | ss_hot          | ss_cold         | ff_cold         |
+|------------------------------------|-----------------|-----------------|-----------------|-----------------|
+| bias_start.t_us                    | 8.3185 / 8.3185 | 8.2381 / 8.2381 | 8.7406 / 8.7406 | 8.3583 / 8.3583 |
+| int2_loop.pm_deg                   | 82.544 / 82.543 | 84.337 / 84.335 | 84.370 / 84.369 | 80.975 / 80.972 |
+| int2_loop.cmfb_pm_deg              | 70.085 / 70.085 | 70.025 / 70.025 | 69.619 / 69.619 | 69.991 / 69.991 |
+| int2_loop.out_cm_err_mv            | 12.07 / 12.09   | -2.56 / -2.56   | 12.40 / 12.30   | 17.49 / 16.93   |
+| int2_loop.in_cm_err_mv             | -5.14 / -5.35   | -3.42 / -3.56   | 2.26 / 2.37     | -7.08 / -7.16   |
+| int2_loop.inner_err_mv             | 0.057 / 0.057   | 0.014 / 0.013   | 0.045 / 0.045   | 0.074 / 0.074   |
+| int2_loop.hold_current_na          | 1.16 / 1.16     | 3.28 / 3.28     | 1.22 / 1.22     | 0.50 / 0.50     |
+
+The machine was shared with other simulations, and the user time of one deck
+varied by up to about 25% from run to run. The table below therefore gives
+the user time of ``signoff sim`` for the old and the new deck run side by
+side, at tt and at the other corner that ran longest in the first runs of
+the old decks, with ngspice's iteration count at tt from a run of each deck by
+hand.
+
+| Bench      | Corner  | Old deck (s) | New deck (s) | Iterations at tt (old / new) |
+|------------|---------|--------------|--------------|------------------------------|
+| bias_start | tt      | 186.2        | 104.3        | 75 942 / 48 641              |
+| bias_start | ff_cold | 168.9        | 130.3        |                              |
+| int2_loop  | tt      | 36.4         | 31.2         | 31 098 / 26 779              |
+| int2_loop  | ss_cold | 46.2         | 36.8         |                              |
+
+bias_start kept its 24 us run at every corner (stop_us = 24), and its
+accepted time points fell from 14 403 to 9264 at tt. Scaled by the iteration
+counts, the four runs of each bench come to about 11 instead of 17.5 minutes
+for bias_start and 2.4 instead of 2.8 minutes for int2_loop.
+comparator_decide stays at about 34 minutes.
