@@ -15,9 +15,8 @@ vdd  vdd 0 pwl(0 0 100n {vdd})
 
 * CLK falls on whole microseconds, where BS is sampled
 vclk clk_s 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
-rclk clk_s clk 100
 vrst rst_s 0 pwl(0 {vdd} 4.25u {vdd} 4.251u 0)
-rrst rst_s rst 100
+.include $ROOT/benches/include/pins.inc
 
 * ----------------------------------------------------------------------------
 * Inputs through 10 kohm

@@ -15,9 +15,8 @@ modulator_powerup   whole modulator from a supply ramp with a long reset
 * has started. CLK runs from the start, so the CMFBs keep control in reset.
 vdd  vdd 0 pwl(0 0 10u {vdd})
 vclk clk_s 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
-rclk clk_s clk 100
 vrst rst_s 0 pwl(0 0 10u {vdd} 40.25u {vdd} 40.251u 0)
-rrst rst_s rst 100
+.include $ROOT/benches/include/pins.inc
 
 * ----------------------------------------------------------------------------
 * B = +0.25 at X + Y = 0.2 V through 10 kohm

@@ -58,5 +58,7 @@ cw_vcmi vcmi vss 40f
 cw_vocm vocm vss 40f
 cw_ib1  ibias1 vss 30f
 cw_ib2  ibias2 vss 30f
+cw_rst  rst  vss 100f
+cw_clk  clk  vss 20f
 
 .ends aucratio
