@@ -47,7 +47,7 @@ test: netlist pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout build/netlist/integrator1_drawn.spice
 	@status=0; for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    echo "== signoff run $$config"; \
@@ -71,6 +71,10 @@ build/layout/integrator1.gds: layout/integrator1.tcl layout/rhigh_layers.py
 	@if grep -qE '^Error|error parsing|I/O error' build/layout/magic.log; then \
 	    grep -E '^Error|error parsing|I/O error' build/layout/magic.log; rm -f $@; exit 1; fi
 	$(PYTHON_EXE) layout/rhigh_layers.py $@
+
+# integrator1 for LVS, without the estimated wire loads CB* and CW*
+build/netlist/integrator1_drawn.spice: build/netlist/integrator1.spice
+	grep -v -E '^C[BW][0-9]+ ' $< > $@
 
 layout-png: build/layout/integrator1.gds
 	klayout -zz -r layout/picture.py -rd gds=$< -rd png=doc/integrator1_layout.png
