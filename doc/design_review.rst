@@ -190,9 +190,10 @@ after the work on the chip's own bias and the chopper.
      - OTA1 is chopped. int1_noise gives every charge-held node a noiseless
        DC path, refers the noise across Cs1 to X - Y, reads flicker at 10 kHz
        and prints the in-band totals chopped and unchopped.
-     - int1_noise, held by the project row int1_noise_chopped, which is
-       missed at ss_hot (1.88e-10 against 1.6e-10 V^2) and stands on the
-       pending list. The sndr row is not built yet.
+     - int1_noise, held by the project row int1_noise_chopped, met at every
+       corner after the PMOS output sources were made four times larger
+       (1.41e-10 V^2 at ss_hot, design notes 6.13). The sndr row is not built
+       yet.
    * - F4
      - int1_loop read a failed operating point at ss_cold, mismatch samples
        stopped at the first operating point, and the hold row could not
@@ -204,7 +205,10 @@ after the work on the chip's own bias and the chopper.
      - int1_loop at every corner, held by the project rows
        int1_loop_hold_current and int1_loop_opp_hold. In the clean-clone run
        58 of the 60 mismatch samples ran, and 2 stopped at their first time
-       step (pending list).
+       step. The solver now takes pivots of at least 0.1 of their column,
+       which ran a first step that had stopped (design notes 6.15);
+       int1_loop_gain_mismatch stays on the pending list until its samples
+       are rerun.
    * - F5
      - The benches were loaded by hand copies of the next stages.
      - minor
@@ -244,8 +248,9 @@ after the work on the chip's own bias and the chopper.
      - Each booster senses its own cascode's source, behind the output
        chopper.
      - int1_loop in both chopper states, printing the booster outputs. The
-       top cell still holds the chopper in one state, because the
-       whole-circuit transient stops with it running (pending list).
+       top cell runs the chopper. The whole-circuit transient still stops on a
+       time step too small in some runs (design notes 6.6 and 6.15, pending
+       list).
    * - C2
      - The CPU budget was exceeded at the plan's own targets.
      - major

@@ -138,12 +138,13 @@ Two commands do all the set-up on a fresh machine with the tools below.
 |------------------|---------------------------------------------------------------------|
 | `make`           | netlists the xschem leaves into build/netlist and runs one conversion at tt, printing the DC code |
 | `make test`      | the project's own tests, then `signoff run` on every configuration in signoff/ |
+| `make layout`    | draws integrator1 with Magic into build/layout/integrator1.gds |
 | `make crossings` | the shortest bench of each block at the four crossings of the specification's ranges (outside CI; use `make -j`) |
 | `make powerup`   | the whole circuit at ss_cold with fixed-seed mismatch, from a 10 us supply ramp with rst held to 40 us (outside CI) |
 
 The project needs these tools on the PATH: `signoff` (the sign-off command),
-ngspice with the IHP SG13G2 models in $PDK_ROOT, xschem and Python 3 with
-pytest. `signoff` prints a verdict as its last line, and only SIGNOFF PASS is
+ngspice with the IHP SG13G2 models in $PDK_ROOT, xschem, Magic, KLayout with
+its Python module, and Python 3 with pytest. `signoff` prints a verdict as its last line, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed stands in
 signoff/pending.
 
@@ -155,6 +156,7 @@ The repository holds the following.
 |-------------------------|-------------------------------------------------------|
 | xschem/                 | leaf schematics and symbols, with their subcells      |
 | netlist/aucratio.spice  | hand-written top cell                                 |
+| layout/                 | Magic Tcl script of integrator1 and its helpers       |
 | benches/                | ngspice testbenches, shared pieces in benches/include |
 | scripts/bitstream.py    | triangular-weighted bitstream mean                    |
 | scripts/modulator_dc.py | runs the two halves of modulator_dc side by side      |
