@@ -533,37 +533,43 @@ ss_cold on other nodes (the E source of the noise deck and an internal node
 of the bias cell's rppd). The cause is not found, and int1_loop_gain_mismatch
 was not rerun.
 
-6.15 Pivots too small at the clock edges
-----------------------------------------
+6.15 Whole circuit still stops at clock edges
+---------------------------------------------
 
 The stops of 6.6, 6.9 and 6.14 name rst, clk or p1. ngspice names the first
 node in its list that fails the convergence test, and the pins come first
-in the list, so the name does not point at the cause. These runs were made
-on the whole circuit, each with the same deck as modulator_tt or
-modulator_dc apart from the change named:
+in the list, so the name does not point at the cause. These whole-circuit
+runs were made with the deck of modulator_tt or modulator_dc and one change
+each, before the OTA1 changes of 6.11 to 6.13 unless noted:
 
-| Change                                              | Result                         |
-|-----------------------------------------------------|--------------------------------|
-| none (tt, modulator_tt, first clkgen divider)       | stopped at 45.5 us (rst)       |
-| rst through 1 mohm instead of 100 ohm (tt)          | ran through, error +0.000242   |
-| 100 fF on rst and 20 fF on clk (tt)                 | stopped at 158 us (clk)        |
-| the same with 1 kohm drivers and a 50 ns step limit | stopped at 11 us (clk)         |
-| 1 pF on both pins (ss_cold, B = +0.5)               | stopped at 0.513 us (rst)      |
+| Run                                                     | Result                            |
+|---------------------------------------------------------|-----------------------------------|
+| modulator_tt, tt, first clkgen divider                  | stopped at 45.5 us (rst)          |
+| the same, rst through 1 mohm instead of 100 ohm         | ran through, error +0.000242      |
+| 100 fF on rst and 20 fF on clk, tt                      | stopped at 158 us (clk)           |
+| the same with 1 kohm drivers and a 50 ns step limit     | stopped at 11 us (clk)            |
+| 1 pF on both pins, tt                                   | ran through, error +0.000242, 125.1 uW |
+| 1 pF on both pins, modulator_dc ss_cold B = +0.5        | stopped at 0.513 us (rst)         |
+| the same with pivrel = 0.1 (OTA1 of 6.11 to 6.13)       | past 10 us when ended             |
+| pivrel = 0.1, modulator_dc tt B = -0.5                  | stopped at 50.0 us (clk)          |
+| pivrel = 0.1, modulator_dc ss_cold B = -0.5             | stopped at 64.5 us (rst)          |
+| pivrel = 0.1 and KLU, tt B = -0.5                       | stopped at 66.0 us (clk)          |
+| pivrel = 0.1 and KLU, ss_cold B = -0.5                  | stopped at 178 us (clk)           |
+| pivrel = 0.1, modulator_tt, tt                          | stopped at 264 us (rst)           |
 
-The last case stopped at 0.513 us every time it was run, so it served as
-the test case. pivtol = 1e-20 stopped at the same point, while pivrel = 0.1,
-KLU and trtol = 1 each went past it. int1_noise at ss_hot with a 2 ns first
-step stopped at its first time step (p1) with the default and ran with
-pivrel = 0.1, giving 1.406e-10 V^2 as the 1 ns step does. Sparse takes a
-pivot only if it is at least pivrel of the largest entry in its column. The
-default of 1e-3 lets it choose small pivots, which lose digits in the
-factors of the clock edges' matrices, where C/h of a few pF and the 1e-12 S
-of a floating node meet, so that Newton's steps did not settle within
-vntol. All three configurations now set pivrel = 0.1. trtol = 1 was not
-taken, because it nearly doubles the time points. The top cell also gained
-the estimated wiring of rst (100 fF) and clk (20 fF), and the whole-circuit
-benches drive each pin through 100 ohm with 1 pF of pad and chip wiring
-(benches/include/pins.inc).
+The ss_cold case at 0.513 us stopped every time it was run. pivtol = 1e-20
+stopped there too, while pivrel = 0.1, KLU and trtol = 1 each went past it,
+and int1_noise at ss_hot with a 2 ns first step stopped at its first time
+step with the default and ran with pivrel = 0.1 (1.406e-10 V^2, as with the
+1 ns step). In int1_loop's 60 mismatch samples with pivrel = 0.1, three still
+stopped before the loop was measured. So the solver's pivoting moves the
+stops but does not remove them, and pivrel stays at its default. The cause
+is still open, and each stop comes within a few nanoseconds of a clock edge.
+trtol = 1 was not taken either, because it nearly doubles the time points.
+The top cell keeps the estimated wiring of rst (100 fF) and clk (20 fF), and
+the whole-circuit benches drive each pin through 100 ohm with 1 pF of pad
+and chip wiring (benches/include/pins.inc), the set-up of the run that went
+through at tt.
 
 7. Crossings
 ============

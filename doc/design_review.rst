@@ -205,10 +205,9 @@ after the work on the chip's own bias and the chopper.
      - int1_loop at every corner, held by the project rows
        int1_loop_hold_current and int1_loop_opp_hold. In the clean-clone run
        58 of the 60 mismatch samples ran, and 2 stopped at their first time
-       step. The solver now takes pivots of at least 0.1 of their column,
-       which ran a first step that had stopped (design notes 6.15);
-       int1_loop_gain_mismatch stays on the pending list until its samples
-       are rerun.
+       step. Larger pivots moved these stops but did not remove them
+       (design notes 6.15), and int1_loop_gain_mismatch stays on the
+       pending list.
    * - F5
      - The benches were loaded by hand copies of the next stages.
      - minor
