@@ -550,7 +550,7 @@ each, before the OTA1 changes of 6.11 to 6.13 unless noted:
 | the same with 1 kohm drivers and a 50 ns step limit     | stopped at 11 us (clk)            |
 | 1 pF on both pins, tt                                   | ran through, error +0.000242, 125.1 uW |
 | 1 pF on both pins, modulator_dc ss_cold B = +0.5        | stopped at 0.513 us (rst)         |
-| the same with pivrel = 0.1 (OTA1 of 6.11 to 6.13)       | past 10 us when ended             |
+| the same with pivrel = 0.1 (OTA1 of 6.11 to 6.13)       | running after 14 CPU min, ended   |
 | pivrel = 0.1, modulator_dc tt B = -0.5                  | stopped at 50.0 us (clk)          |
 | pivrel = 0.1, modulator_dc ss_cold B = -0.5             | stopped at 64.5 us (rst)          |
 | pivrel = 0.1 and KLU, tt B = -0.5                       | stopped at 66.0 us (clk)          |
