@@ -557,6 +557,10 @@ each, before the OTA1 changes of 6.11 to 6.13 unless noted:
 | pivrel = 0.1 and KLU, ss_cold B = -0.5                  | stopped at 178 us (clk)           |
 | pivrel = 0.1, modulator_tt, tt                          | stopped at 264 us (rst)           |
 
+In the clean-clone run on commit 887de86, with the default pivots and the
+OTA1 of 6.11 to 6.13, all eight modulator_dc halves ran through and
+modulator_tt stopped at 134 us (clk).
+
 The ss_cold case at 0.513 us stopped every time it was run. pivtol = 1e-20
 stopped there too, while pivrel = 0.1, KLU and trtol = 1 each went past it,
 and int1_noise at ss_hot with a 2 ns first step stopped at its first time

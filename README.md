@@ -11,9 +11,10 @@ the mean of the bitstream in ±1 form settles to B whatever X + Y is.
 The analog blocks are transistor-level schematics on sg13_lv devices,
 cap_cmim capacitors and the kit's poly resistors. OTA1, the first
 integrator's amplifier, is chopped at fs/2 at its inputs and at its folding
-nodes, so its offset and flicker noise leave the band. The SystemVerilog
-model, the sinc3 decimator and the layout of integrator1 are not built yet
-(see signoff/pending).
+nodes, so its offset and flicker noise leave the band. integrator1 is drawn
+in Magic (layout/integrator1.tcl, shown in doc/integrator1_layout.png). The
+SystemVerilog model and the sinc3 decimator are not built yet (see
+signoff/pending).
 
 ## 1. Block diagram
 
@@ -51,10 +52,9 @@ After a supply ramp, rst must stay high until the bias has started (30 us).
 
 Except where a note says otherwise, every figure below comes from one
 clean-clone run of `.ci/run` (`signoff run` on both configurations) on commit
-8a2c080, on the schematic netlists with
-estimated wire loads. That commit held OTA1's chopper in the top cell, which
-the block benches do not use, so the block figures are those of the final
-design. The whole-circuit benches did not complete (section 3.3).
+887de86, on the schematic netlists with estimated wire loads. Only
+signoff/pending, this README and the closing records changed after that
+commit.
 
 ### 3.1 Locked rows on the block benches
 
@@ -63,10 +63,10 @@ corner.
 
 | Row                    | Figure                 | Limit     | tt    | ss_hot | ss_cold | ff_cold |
 |------------------------|------------------------|-----------|-------|--------|---------|---------|
-| int1_loop_gain         | int1_loop.gain_db      | >= 54 dB  | 71.4  | 59.4   | 76.2    | 72.8    |
-| int1_settling          | int1_settle.t_ns       | <= 400 ns | 245.8 | 321.2  | 323.6   | 180.6   |
-| int1_dm_phase_margin   | int1_loop.pm_deg       | >= 60 deg | 86.9  | 84.7   | 89.6    | 83.5    |
-| int1_cmfb_phase_margin | int1_loop.cmfb_pm_deg  | >= 45 deg | 88.1  | 90.0   | 87.6    | 86.9    |
+| int1_loop_gain         | int1_loop.gain_db      | >= 54 dB  | 70.9  | 58.0   | 76.1    | 72.1    |
+| int1_settling          | int1_settle.t_ns       | <= 400 ns | 241.3 | 318.6  | 317.7   | 176.5   |
+| int1_dm_phase_margin   | int1_loop.pm_deg       | >= 60 deg | 86.8  | 82.0   | 89.2    | 83.7    |
+| int1_cmfb_phase_margin | int1_loop.cmfb_pm_deg  | >= 45 deg | 88.0  | 90.1   | 87.4    | 85.6    |
 | int2_dm_phase_margin   | int2_loop.pm_deg       | >= 60 deg | 82.5  | 84.3   | 84.4    | 81.0    |
 | int2_cmfb_phase_margin | int2_loop.cmfb_pm_deg  | >= 45 deg | 70.1  | 70.0   | 69.6    | 70.0    |
 | bias_startup           | bias_start.t_us        | <= 30 us  | 8.32  | 8.24   | 8.74    | 8.36    |
@@ -75,9 +75,15 @@ The mismatch rows use 30 fixed-seed samples at each listed corner.
 
 | Row                     | Corners         | Limit     | Worst sample                                   |
 |-------------------------|-----------------|-----------|------------------------------------------------|
-| int1_offset             | tt              | ± 0.02 B  | -0.0031 (-0.0076 at X + Y = 0.2 V, no row)     |
-| int1_settling_mismatch  | ss_hot, ss_cold | <= 400 ns | 334.2 ns (ss_hot), 346.7 ns (ss_cold)          |
-| int1_loop_gain_mismatch | ss_hot, ss_cold | >= 54 dB  | 57.6 dB (ss_hot), 75.5 dB (ss_cold) in 58 samples; 2 samples stopped (pending) |
+| int1_offset             | tt              | ± 0.02 B  | 0.0046 (0.0114 at X + Y = 0.2 V, no row)       |
+| int1_settling_mismatch  | ss_hot, ss_cold | <= 400 ns | 332.2 ns (ss_hot), 349.8 ns (ss_cold) in 58 samples; 2 samples stopped (pending) |
+| int1_loop_gain_mismatch | ss_hot, ss_cold | >= 54 dB  | 55.3 dB (ss_hot), 75.6 dB (ss_cold) in 56 samples; 4 samples stopped (pending) |
+
+The drawn integrator1 (signoff/integrator1.toml) passes KLayout DRC, LVS and
+capacitance extraction. Its extracted netlist, loaded by the schematics of
+integrator2, ffsum and the comparator on the bias cell, settles in
+199.1, 318.1, 364.3 and 193.8 ns (tt, ss_hot, ss_cold, ff_cold). signoff
+fails that row because the loads have no layout (pending, 'tool:').
 
 ### 3.2 Project rows
 
@@ -86,49 +92,51 @@ and the chopper phases.
 
 | Row                        | Figure                                  | Limit       | tt      | ss_hot  | ss_cold | ff_cold |
 |----------------------------|-----------------------------------------|-------------|---------|---------|---------|---------|
-| int1_loop_opp_out_cm       | int1_loop.out_cm_err_mv                 | ± 20 mV     | 12.3    | 7.2     | 10.4    | 16.4    |
-| int1_loop_opp_in_cm        | int1_loop.in_cm_err_mv                  | ± 20 mV     | -18.6   | -22.9 (1) | -21.1 (1) | 24.6 (1) |
-| int1_loop_opp_hold         | int1_loop.inner_err_mv                  | <= 20 mV    | 1.8     | 5.8     | 10.9    | 7.8     |
-| int1_loop_hold_current     | int1_loop.hold_current_na               | <= 100 nA   | 14.6    | 25.5    | 22.6    | 62.2    |
-| int1_noise_chopped (2)     | int1_noise.inband_chopped_v2 (1e-11 V^2)| <= 16       | 13.9    | 18.8 (1) | 10.9   | 10.6    |
-| int1_reset_cm              | int1_reset.in_cm_err_mv                 | ± 20 mV     | -8.1    | -4.5    | -2.1    | -13.9   |
-| int1_reset_tail            | int1_reset.tail_vsd                     | >= 0.1 V    | 0.571   | 0.484   | 0.411   | 0.686   |
-| int1_sample_ratio          | int1_sample.ratio_error                 | ± 0.005     | 0.0053 (1) | -0.0029 | 0.0036 | 0.0084 (1) |
-| int2_loop_opp_out_cm       | int2_loop.out_cm_err_mv                 | ± 20 mV     | 12.1    | -2.6    | 12.4    | 17.5    |
-| int2_loop_opp_in_cm        | int2_loop.in_cm_err_mv                  | ± 20 mV     | -5.1    | -3.4    | 2.3     | -7.1    |
+| int1_loop_opp_out_cm       | int1_loop.out_cm_err_mv                 | ± 20 mV     | -7.0    | -10.2   | -6.7    | -4.8    |
+| int1_loop_opp_in_cm        | int1_loop.in_cm_err_mv                  | ± 20 mV     | 7.3     | 4.6     | 5.1     | 10.9    |
+| int1_loop_opp_hold         | int1_loop.inner_err_mv                  | <= 20 mV    | 0.8     | 3.3     | 8.2     | 4.4     |
+| int1_loop_hold_current     | int1_loop.hold_current_na               | <= 100 nA   | 23.3    | 15.2    | 15.7    | 32.2    |
+| int1_noise_chopped         | int1_noise.inband_chopped_v2 (1e-11 V^2)| <= 16       | 10.8    | 14.1    | 8.2     | 8.6     |
+| int1_reset_cm              | int1_reset.in_cm_err_mv                 | ± 20 mV     | 3.2     | 2.8     | 3.8     | 3.6     |
+| int1_reset_tail            | int1_reset.tail_vsd                     | >= 0.1 V    | 0.559   | 0.477   | 0.405   | 0.669   |
+| int1_sample_ratio          | int1_sample.ratio_error                 | ± 0.005     | -0.0009 | -0.0015 | -0.0006 | -0.0010 |
+| int2_loop_opp_out_cm       | int2_loop.out_cm_err_mv                 | ± 20 mV     | 12.1    | -2.6    | 12.3    | 16.9    |
+| int2_loop_opp_in_cm        | int2_loop.in_cm_err_mv                  | ± 20 mV     | -5.3    | -3.6    | 2.4     | -7.2    |
 | int2_loop_opp_hold         | int2_loop.inner_err_mv                  | <= 2 mV     | 0.06    | 0.01    | 0.04    | 0.07    |
 | int2_loop_hold_current     | int2_loop.hold_current_na               | <= 10 nA    | 1.16    | 3.28    | 1.22    | 0.50    |
-| comparator_margin          | comparator_decide.decide_margin_ns      | >= 0 ns     | 6.04    | 7.43    | 7.47    | 4.91    |
+| comparator_margin          | comparator_decide.decide_margin_ns      | >= 0 ns     | 6.03    | 7.42    | 7.44    | 4.91    |
 | comparator_latch           | comparator_decide.latch_errors          | <= 0        | 0       | 0       | 0       | 0       |
 | comparator_chopper         | comparator_decide.chopper_errors        | <= 0        | 0       | 0       | 0       | 0       |
-| comparator_chopper_nonoverlap | comparator_decide.chopper_nonoverlap_ns | >= 1 ns | 7.16    | 9.08    | 9.55    | 5.73    |
+| comparator_chopper_nonoverlap | comparator_decide.chopper_nonoverlap_ns | >= 1 ns | 7.16    | 9.08    | 9.50    | 5.73    |
 
-(1) Missed, on the pending list.
-(2) The clean-clone run voided int1_noise for an error in the bench (design
-notes, section 6.10). These figures are from `signoff sim
-signoff/aucratio.toml int1_noise --corner C --samples 0` at each corner on
-the fixed bench, on the final schematic.
-
-comparator_offset_mismatch (± 20 mV, 30 samples at tt) gave -10.2 to
-+16.2 mV. Figures without a row, from the same run: integrator2's loop gain
+comparator_offset_mismatch (± 20 mV, 30 samples at tt) gave -9.7 to
++15.2 mV. Figures without a row, from the same run: integrator2's loop gain
 is 48.5, 43.6, 50.9 and 51.7 dB and its last step settles to 0.1% in 365,
 442, 443 and 274 ns (tt, ss_hot, ss_cold, ff_cold); the in-band noise
-estimate with OTA1 unchopped is 3.0, 4.2, 2.4 and 2.2e-10 V^2 (78.2, 76.8,
-79.2 and 79.6 dB for a 0.2 V amplitude), and chopped 81.6, 80.3, 82.7 and
-82.8 dB (the runs of note 2); ibias1 is 9.96, 11.5, 6.03 and 9.72 uA. The noise figures are
-estimates from .noise, and int1_noise prints what they leave out.
+estimate with OTA1 unchopped is 2.7, 3.7, 2.1 and 2.0e-10 V^2; ibias1 is
+9.96, 11.5, 6.03 and 9.72 uA. The noise figures are estimates from .noise,
+and int1_noise prints what they leave out.
 
 ### 3.3 Whole circuit
 
-modulator_tt and modulator_dc did not complete. In the run above, with OTA1's
-chopper held, modulator_tt stopped on a time step too small at 84.5 us, and
-seven of the eight modulator_dc halves stopped between 11 and 198 us
-(only B = +0.5 at tt ran through). With the chopper running, as the final top cell
-has it, modulator_tt stopped at 45.5 us in a separate run at tt, and in a
-separate modulator_dc run at the four corners four halves stopped between
-9.5 and 45 us (tt, ss_cold, ff_cold) before that run was ended. The mean
-supply power up to those stops was 125 uW at tt. dc_gain_every_corner,
-dc_code_typical and power stand on the pending list.
+All eight halves of modulator_dc ran through. The difference of the
+triangular-weighted means at B = +0.5 and -0.5 (X + Y = 0.4 V), against
+the dc_gain_every_corner limits of 0.995 to 1.005, is given below.
+
+| Corner  | Mean at B = +0.5 | Mean at B = -0.5 | Difference |
+|---------|------------------|------------------|------------|
+| tt      | 0.499879         | -0.500121        | 1.000000   |
+| ss_hot  | 0.500121         | -0.500121        | 1.000242   |
+| ss_cold | 0.500000         | -0.500000        | 1.000000   |
+| ff_cold | 0.499879         | -0.499879        | 0.999758   |
+
+modulator_tt (B = +0.25, X + Y = 0.2 V) stopped on a time step too small at
+134 us at tt, so dc_code_typical and power are not measured and stand on the
+pending list. The mean supply power up to the stop was 126.1 uW. In a
+separate run of the same deck on the integrator1 of before design notes 6.11
+to 6.13, the code came within +0.000242 of B and the power was 125.1 uW.
+The stops come within a few nanoseconds of a clock edge, and their cause is
+open (design notes 6.15).
 
 ## 4. Using it
 
@@ -167,38 +175,38 @@ The repository holds the following.
 
 ## 6. Simulation time
 
-The clean-clone run of `.ci/run` named in section 3 took 68.5 minutes on
-8 cores and 380 CPU minutes (22 795 s of user time), against the budget of
-40 minutes and 200 CPU minutes, so a machine with 2 cores would need over
-three hours. The table gives each bench's run time, summed over its runs,
-from the file times of its run folders. Each run is one single-threaded
-ngspice process, and modulator_dc runs its two halves as two processes side
-by side. With more processes than cores at times, these minutes run a little
-above the CPU time. The whole-circuit runs stopped early (section 3.3), so
-complete runs cost more.
+The clean-clone run of `.ci/run` named in section 3 took 83.9 minutes on
+8 cores and 623 CPU minutes (37 379 s of user time), against the budget of
+40 minutes and 200 CPU minutes. The table gives each bench's run time,
+summed over its runs, from the file times of its run folders. Each run is
+one single-threaded ngspice process, and modulator_dc runs its two halves as
+two processes side by side, so its minutes are summed over both halves.
+With more processes than cores for most of the run, these minutes run above
+the CPU time.
 
-| Bench                   | Runs | Minutes | Minutes a run |
-|-------------------------|------|---------|---------------|
-| modulator_dc            | 8    | 187.1   | 23.4          |
-| int1_loop               | 64   | 86.7    | 1.36          |
-| int1_settle             | 64   | 46.2    | 0.72          |
-| comparator_decide       | 34   | 34.4    | 1.01          |
-| int1_offset             | 30   | 20.1    | 0.67          |
-| bias_start              | 4    | 17.5    | 4.38          |
-| modulator_tt            | 1    | 16.1    | 16.1          |
-| int1_reset              | 4    | 8.7     | 2.18          |
-| int1_sample             | 4    | 3.5     | 0.87          |
-| int1_settle (integrator1.toml) | 4 | 2.9 | 0.73          |
-| int2_loop               | 4    | 2.8     | 0.71          |
-| int1_noise              | 4    | 1.7     | 0.42          |
-| All                     | 225  | 427.7   |               |
+| Bench                          | Runs | Minutes | Minutes a run |
+|--------------------------------|------|---------|---------------|
+| modulator_dc (two halves each) | 4    | 465.7   | 116.4         |
+| int1_loop                      | 64   | 89.8    | 1.40          |
+| int1_settle                    | 64   | 48.5    | 0.76          |
+| comparator_decide              | 34   | 45.5    | 1.34          |
+| modulator_tt (stopped at 134 us) | 1  | 30.9    | 30.9          |
+| int1_offset                    | 30   | 20.6    | 0.69          |
+| int1_reset                     | 4    | 12.4    | 3.10          |
+| bias_start                     | 4    | 11.0    | 2.74          |
+| int1_settle (integrator1.toml) | 4    | 8.5     | 2.13          |
+| int1_sample                    | 4    | 5.0     | 1.24          |
+| int1_noise                     | 4    | 2.5     | 0.62          |
+| int2_loop                      | 4    | 2.3     | 0.57          |
+| All                            | 221  | 742.7   |               |
 
-The whole circuit accepts about 520 time points a clock cycle at tt, almost
-all of them in the 25 ns after each clock edge, and spends 88% of its time in
-the device models (profile of a 24-cycle slice at tt, before the chopper).
-In full modulator_tt runs at tt on the circuit before the chopper, KLU gave
-the same code with no saving shown, the trapezoidal method with KLU moved the
-code by 2.4e-4 of B, and trtol = 20 with KLU stopped on a time step too
-small, so the options stay at gear and reltol = 1e-4. The first decision
-after reset sits on a near-zero input, so a numerical change moves the code
-by whole bits (1.2e-4 of B at the window's edge).
+The whole circuit now runs to the end of its 293 us in most runs, and each
+half of modulator_dc then costs about 45 to 50 CPU minutes. In a 25-cycle
+slice at tt, run by hand with the deck of modulator_tt before the OTA1
+changes of design notes 6.11 to 6.13, the circuit accepted 633 time points a clock cycle. About 180
+of them come from the 10 ns step limit in the quiet part of each phase, and
+most of the rest fall in the first 25 ns after each edge of clk, at steps of
+10 to 20 ps through the edges of the clock generator, the comparator and the
+BS buffer. With 9 whole-circuit runs of 293 cycles, the whole-circuit benches
+alone exceed the 200-minute budget, so it is not met and stands on the
+pending list.
