@@ -337,6 +337,10 @@ run past the failure, and the deck now has both.
 6. Chip's own bias and the chopper
 ==================================
 
+Every figure in this section comes from the schematic netlists with their
+estimated wire loads, run with ``signoff sim`` unless a run is said to be by
+hand.
+
 6.1 Settling too slow on the bias cell
 --------------------------------------
 
@@ -539,8 +543,10 @@ was not rerun.
 The stops of 6.6, 6.9 and 6.14 name rst, clk or p1. ngspice names the first
 node in its list that fails the convergence test, and the pins come first
 in the list, so the name does not point at the cause. These whole-circuit
-runs were made with the deck of modulator_tt or modulator_dc and one change
-each, before the OTA1 changes of 6.11 to 6.13 unless noted:
+runs were made by hand with ngspice, on the schematic, from signoff's run
+folder of modulator_tt or modulator_dc with one change each, before the
+OTA1 changes of 6.11 to 6.13 unless noted. Their scratch folders were not
+kept. The table gives where each run ended.
 
 | Run                                                     | Result                            |
 |---------------------------------------------------------|-----------------------------------|
@@ -574,6 +580,17 @@ The top cell keeps the estimated wiring of rst (100 fF) and clk (20 fF), and
 the whole-circuit benches drive each pin through 100 ohm with 1 pF of pad
 and chip wiring (benches/include/pins.inc), the set-up of the run that went
 through at tt.
+
+6.16 Settling samples stopped at the operating point
+----------------------------------------------------
+
+In the clean-clone run on commit 887de86, after the OTA1 changes of 6.11 to
+6.13, two of int1_settle's 60 mismatch samples (ss_cold samples 9 and 19)
+stopped at the transient's operating point with a time step too small, so
+int1_settling_mismatch was not measured in them. The other 58 settled in
+349.8 ns or less. All 60 had run on the design before those changes. The
+cause is taken to be the same as that of the loop bench's first-step stops
+(6.9 and 6.14), which is not found, so the row stands on the pending list.
 
 7. Crossings
 ============
@@ -950,8 +967,23 @@ extracted netlist (run build/signoff/settle_mis) and 241.3 ns and 232.9 ns
 on the schematic with its estimated loads (run build/signoff/settle_sch_mis),
 against the 400 ns limit.
 
+8.15 Settling row of the drawn block
+------------------------------------
+
+With the GDS as integrator1's layout in signoff/integrator1.toml, DRC, LVS,
+pex and the planted via fault passed in the clean-clone run on commit
+887de86. int1_settle on the extracted integrator1, loaded by the schematics
+of integrator2, ffsum and the comparator on the bias cell, settled in 199.1,
+318.1, 364.3 and 193.8 ns (tt, ss_hot, ss_cold, ff_cold). signoff still
+fails int1_settling_drawn, because those loads have no layout, and the
+specification draws integrator1 alone. The row stands on the pending list
+with a 'tool:' reason, and no load was hand-copied to get round it.
+
 9. CPU time of the short block benches
 ======================================
+
+The figures in this section come from the schematic netlists, run with
+``signoff sim`` and, for the iteration counts, by hand with ngspice.
 
 In the clean-clone run, comparator_decide, bias_start and int2_loop took
 34.4, 17.5 and 2.8 of the 430 minutes, against a CI budget of 200 CPU
