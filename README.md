@@ -54,7 +54,7 @@ Except where a note says otherwise, every figure below comes from one
 clean-clone run of `.ci/run` (`signoff run` on both configurations) on commit
 887de86, on the schematic netlists with estimated wire loads, except the
 drawn integrator1's figures, which are from its extracted netlist. Only
-signoff/pending, this README and one paragraph of the design notes changed
+signoff/pending, this README and the design notes changed
 after that commit.
 
 ### 3.1 Locked rows on the block benches
