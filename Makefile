@@ -12,7 +12,7 @@ SCHEMS   := $(wildcard xschem/*.sch xschem/*.sym)
 CONFIGS  := $(wildcard signoff/*.toml)
 PYTHON   ?= python3
 
-.PHONY: all netlist convert test signoff pytest crossings powerup layout layout-png clean
+.PHONY: all netlist convert test signoff pytest crossings powerup layout pex layout-png clean
 
 all: netlist convert
 
@@ -47,7 +47,7 @@ test: netlist pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist layout build/netlist/integrator1_drawn.spice
+signoff: netlist layout build/layout/integrator1_pex.spice
 	@status=0; for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    echo "== signoff run $$config"; \
@@ -64,6 +64,8 @@ PYTHON_EXE ?= python3
 # Magic would reuse stale cells of an earlier run, so the folder starts empty.
 layout: build/layout/integrator1.gds
 
+pex: build/layout/integrator1_pex.spice
+
 build/layout/integrator1.gds: layout/integrator1.tcl layout/rhigh_layers.py
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && LAYOUT_DIR=. magic -dnull -noconsole -rcfile $(MAGICRC) \
@@ -72,9 +74,14 @@ build/layout/integrator1.gds: layout/integrator1.tcl layout/rhigh_layers.py
 	    grep -E '^Error|error parsing|I/O error' build/layout/magic.log; rm -f $@; exit 1; fi
 	$(PYTHON_EXE) layout/rhigh_layers.py $@
 
-# integrator1 for LVS, without the estimated wire loads CB* and CW*
-build/netlist/integrator1_drawn.spice: build/netlist/integrator1.spice
-	grep -v -E '^C[BW][0-9]+ ' $< > $@
+# Extraction for the benches, with parallel fingers merged
+build/layout/integrator1_pex.spice: build/layout/integrator1.gds layout/extract.tcl layout/pex_netlist.py build/netlist/integrator1.spice
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../layout/extract.tcl > extract.log 2>&1 < /dev/null
+	@if grep -qE '^Error|error parsing|I/O error' build/layout/extract.log; then \
+	    grep -E '^Error|error parsing|I/O error' build/layout/extract.log; rm -f $@; exit 1; fi
+	$(PYTHON) layout/pex_netlist.py build/layout/integrator1_magic.spice \
+	    build/netlist/integrator1.spice $@
 
 layout-png: build/layout/integrator1.gds
 	klayout -zz -r layout/picture.py -rd gds=$< -rd png=doc/integrator1_layout.png
@@ -92,12 +99,12 @@ CROSSING_RUNS    := $(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS:%=build/cros
 crossings: $(CROSSING_RUNS)
 	@grep -h -E '^(row|[a-z_0-9]+ [a-z_0-9]+: )' $(CROSSING_RUNS) || true
 
-build/crossings/%.log: $(NETLISTS)
+build/crossings/%.log: $(NETLISTS) build/layout/integrator1_pex.spice
 	@mkdir -p build/crossings
 	-signoff sim crossings/crossings.toml $(basename $*) --corner $(patsubst .%,%,$(suffix $*)) \
 	    --samples 0 --out build/crossings/$* > $@ 2>&1
 
-powerup: netlist
+powerup: netlist build/layout/integrator1_pex.spice
 	@mkdir -p build/crossings
 	signoff sim crossings/crossings.toml modulator_powerup --corner ss_cold \
 	    --out build/crossings/powerup | tee build/crossings/powerup.log

@@ -1,0 +1,20 @@
+# ----------------------------------------------------------------------------
+# extract.tcl   capacitance extraction of integrator1
+# ----------------------------------------------------------------------------
+
+drc off
+load integrator1
+select top cell
+
+# The pins are drawn as plain labels, so they are made ports here
+port makeall
+
+extract all
+
+ext2spice cthresh 0
+ext2spice format ngspice
+ext2spice scale off
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice -o integrator1_magic.spice
+quit -noprompt
