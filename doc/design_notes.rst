@@ -7,7 +7,8 @@ aucratio design notes
 =======================
 
 Each note records a failure met while designing, its cause and the fix.
-Figures are from the schematic. Unless a note names another run, each comes
+Figures are from the schematic, except where a note names the extracted
+integrator1 (8.10 and from 8.15 on). Unless a note names another run, each comes
 from ``signoff sim signoff/aucratio.toml BENCH --corner C`` of one bench at
 one corner (``--samples 0`` for nominal figures), and the section 6 and 7
 figures from the runs of the chopper and bias-cell work, the clean-clone
@@ -592,6 +593,24 @@ int1_settling_mismatch was not measured in them. The other 58 settled in
 cause is taken to be the same as that of the loop bench's first-step stops
 (6.9 and 6.14), which is not found, so the row stands on the pending list.
 
+6.17 A stop reproduced and read
+-------------------------------
+
+The stop of 7.3 at ss_cold_bcs was run again by hand from signoff's run.sp
+with every node saved, and it stopped at the same time (12.0088 us) with
+the same message (clk). In the last accepted points the step grew from 20 ps
+to 1.2 ns as the edges after the fall of clk died out, and the only node
+moving fast was g1, the RC node of the p1d delay line in clkgen (rppd
+resistor XR2 into cap_cmim XC2), rising through the threshold of the
+inverter x10 (0.43 to 0.54 V in the last step). ngspice reduces a failed
+step by 8 and stops when a step at the minimum (here 1e-19 s) fails too. At
+such a step every capacitor pins its node, so the stop is a Newton
+iteration that cannot converge at a fixed time, not a truncation error.
+The same four RC nodes of clkgen (r1, g1, r2, g2) were the ones that held up
+comparator_decide's operating point (9.1). This points at the delay lines'
+resistors, which the kit models with the r3_cmc model, but no run has shown
+it, and the delay lines were not changed.
+
 7. Crossings
 ============
 
@@ -671,6 +690,36 @@ tt,ss_hot,ss_cold,ff_cold --samples 0`` and from
 
 At tt the old stage gave 7.160 ns of non-overlap and 4.76 uW in the same
 deck, so the timing and the power are unchanged.
+
+7.3 Crossing runs on commit 3fa699e
+-----------------------------------
+
+``make -k -j4 crossings`` and ``make powerup`` were run once more, on commit
+3fa699e, after the OTA1 changes of 6.11 to 6.13, the clkgen flip-flop of 7.2
+and the 1 pF pins. integrator1 was still simulated there as its schematic
+with estimated wire loads. Every block bench met its rows at the four
+crossings.
+
+| Figure                        | ff_hot_low | ss_hot_bcs_res | ss_cold_bcs | ff_cold_wcs |
+|-------------------------------|------------|----------------|-------------|-------------|
+| int1_settle.t_ns              | 246.8      | 274.6          | 204.7       | 265.8       |
+| int2_loop.pm_deg              | 82.2       | 84.5           | 82.8        | 82.6        |
+| int2_loop.cmfb_pm_deg         | 70.8       | 68.8           | 69.3        | 70.2        |
+| bias_start.t_us               | 7.97       | 8.36           | 8.71        | 8.40        |
+| comparator_decide.latch_errors | 0         | 0              | 0           | 0           |
+| comparator_decide.chopper_errors | 0       | 0              | 0           | 0           |
+| comparator_decide.decide_margin_ns | 6.30  | 6.08           | 5.03        | 7.21        |
+
+integrator2's loop gain, which no row bounds, was 41.7 dB at both hot
+crossings, and its settling 405.6 ns at ss_hot_bcs_res, as in 7.1.
+
+The whole circuit failed again. modulator_tt stopped on a time step too
+small at 12.0088 us at ss_cold_bcs (section 6.17). The power-up run
+stopped at 38.0 us at ss_cold, in its first sample, while rst was still
+high. The three other crossings and the second power-up sample were ended
+after about 17 and 21 CPU minutes, unfinished, when the cores were needed
+for the runs on the extracted integrator1 (8.16), so no whole-circuit figure
+stands at a crossing and the power-up row is not measured.
 
 8. Layout of integrator1
 ========================
@@ -979,6 +1028,45 @@ fails int1_settling_drawn, because those loads have no layout, and the
 specification draws integrator1 alone. The row stands on the pending list
 with a 'tool:' reason, and no load was hand-copied to get round it.
 
+8.16 Simulation netlist from the project's own extraction
+---------------------------------------------------------
+
+signoff/aucratio.toml now simulates integrator1 from its layout. Magic's
+flat extraction writes every finger and every unit of a multiplied device as
+its own instance, 315 MOS devices against the schematic's 67 instances.
+With signoff's flat extraction, a 16 us slice of the whole circuit at tt took
+182 s of ngspice user time, against 115 s on the schematic a few minutes
+before (run by hand, on a machine shared with other runs). The time points
+per cycle were the same (about 640), so the cost is in device evaluations
+and matrix size, not in the steps.
+
+``make pex`` therefore extracts the layout with Magic (layout/extract.tcl)
+and writes build/layout/integrator1_pex.spice with layout/pex_netlist.py.
+Fingers that share all four nets and their size become one instance with m
+and averaged junction areas, and devices and capacitors with every terminal
+on one net are dropped. This gives 67 MOS instances. The 942 couplings
+between signal nets gave the rest of the cost, and the 787 under 1 fF, 0.1 pF
+of the 3.4 pF of wiring, are moved to ground at both ends. The same slice
+then took 145 s, and KLU on top of it 147 s. Run side by side under the same
+load, the schematic took 159 s and this netlist 161 s, so the extracted
+integrator1 costs the whole circuit no more than its schematic did. signoff/integrator1.toml takes
+the same netlist as its extraction, so its pex check matches it against the
+layout (3477 fF of wiring). Every int1 row, the whole circuit and the
+crossings now run on it.
+
+With fingers merged but every coupling kept, int1_settle gave 243.8 ns at tt
+(``signoff sim``) against 241.3 ns on the schematic in the clean-clone run,
+and integrator1.toml's int1_settle gave 183.3 to 361.5 ns over the four
+corners against 193.8 to 364.3 ns on signoff's own flat extraction.
+
+8.17 Estimated loads out of the schematic
+-----------------------------------------
+
+The estimated bottom-plate and wiring capacitors of integrator1 (CB1 to CB4
+and CW1 to CW6) and of its CMFB (CW1 to CW3) are removed, because the
+extraction now carries the wiring. The LVS schematic is the plain netlist,
+and the rule that stripped those capacitors for LVS is gone.
+
 9. CPU time of the short block benches
 ======================================
 
@@ -1089,3 +1177,16 @@ accepted time points fell from 14 403 to 9264 at tt. Scaled by the iteration
 counts, the four runs of each bench come to about 11 instead of 17.5 minutes
 for bias_start and 2.4 instead of 2.8 minutes for int2_loop.
 comparator_decide stays at about 34 minutes.
+
+10. Planted faults
+==================
+
+The circuit fault (tests/faults/comparator_inputs.patch) swaps the sp and sn
+labels on the comparator's input pair, a polarity slip that turns the
+loop's feedback positive. It is aimed at comparator_decide, the shortest
+bench that sees it. Run by hand at tt on a patched copy with
+``signoff sim signoff/aucratio.toml comparator_decide --corner tt
+--samples 0``, it gave 7 latch errors and a decision margin of -1e9 ns (no
+decision in the window), so comparator_latch fails. The layout fault
+(tests/faults/layout_via.patch) drops a Via4 of the unit array and is caught
+by LVS in signoff/integrator1.toml.

@@ -272,6 +272,63 @@ after the work on the chip's own bias and the chopper.
        hot corner.
      - The stretch row, which is not built yet.
 
+The state of each of these findings is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 70
+
+   * - Id
+     - State
+     - Reason
+   * - F1
+     - fixed
+     - Every block bench runs on the bias cell, and the int1 rows are met at
+       every corner.
+   * - F2
+     - fixed
+     - Presets are set by charge and printed, and int1_settle has the step
+       to +0.24 V.
+   * - F3
+     - fixed
+     - int1_noise_chopped is met at every corner. The sndr row that uses the
+       figure is not built yet.
+   * - F4
+     - still open, listed
+     - The ss_cold operating point and the hold row are mended, but some
+       mismatch samples still stop before the loop is measured
+       (int1_loop_gain_mismatch on the pending list).
+   * - F5
+     - fixed
+     - The benches are loaded by the landed cells.
+   * - F6
+     - fixed
+     - The chopper moves the offset out of the band, and int1_offset is met.
+   * - F7
+     - fixed
+     - comparator_offset_mismatch runs 30 samples.
+   * - F8
+     - still open, listed
+     - The CPU budget is not met (ci_budget on the pending list).
+   * - F9
+     - fixed
+     - Every figure in the README names its run.
+   * - C1
+     - fixed
+     - The boosters no longer latch in either chopper state. The
+       whole-circuit stops are a separate fault, on the pending list.
+   * - C2
+     - still open, listed
+     - As F8.
+   * - C3
+     - fixed
+     - The switches are sized and counted, and the rows hold at every corner
+       and crossing.
+   * - C4
+     - not built yet
+     - The plan's figure is corrected, and the stretch row comes with the
+       model.
+
 2. Checked and found sound
 ==========================
 

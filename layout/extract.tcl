@@ -6,8 +6,11 @@ drc off
 load integrator1
 select top cell
 
-# The pins are drawn as plain labels, so they are made ports here
+# The pins are drawn as plain labels, so they are made ports here. The
+# inner nets then get their schematic names from the labels that the
+# drawing script wrote beside the layout.
 port makeall
+source integrator1_labels.tcl
 
 extract all
 

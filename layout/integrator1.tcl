@@ -91,6 +91,17 @@ set tracks {
 
 set ports {vdd vss xp xn yp yn p1 p1d p1x p1y p2 p2d ch chb rst vcmi vocm ibias op on fp fn}
 
+# Inner nets by their names in the flattened schematic, for the extraction
+# that the benches simulate. They are labelled there, not in the GDS, where
+# every label is read as a pin.
+set flatnames {
+    tail xota_tail  pm xota_pm   na xota_na   vcp xota_vcp  vcn xota_vcn
+    xa xota_xa      xb xota_xb   ya xota_ya   yb xota_yb    sa xota_sa
+    sb xota_sb      ga xota_ga   gb xota_gb   gba xota_gba  gbb xota_gbb
+    bta xota_bta    btb xota_btb bda xota_bda bdb xota_bdb  ocha xota_ocha
+    ochb xota_ochb  ctap xcmfb_tap ctan xcmfb_tan cbap xcmfb_bap cban xcmfb_ban
+}
+
 # ----------------------------------------------------------------------------
 # Drawing helpers
 # ----------------------------------------------------------------------------
@@ -915,6 +926,7 @@ foreach net {xp xn yp yn} {
 # Band tracks and port labels
 # ----------------------------------------------------------------------------
 
+set innerlabels {}
 foreach net $tracks {
     if {$net eq "."} continue
     set ty [tracky $net]
@@ -927,9 +939,13 @@ foreach net $tracks {
     }
     if {$hi - $lo < 1.0} { set hi [expr {$lo + 1.0}] }
     rect m4 [expr {$lo - 0.25}] [expr {$ty - 0.2}] [expr {$hi + 0.25}] [expr {$ty + 0.2}]
+    set labelbox [list [g $lo]um [g [expr {$ty - 0.2}]]um [g [expr {$lo + 0.4}]]um [g [expr {$ty + 0.2}]]um]
     if {$net in $ports} {
-        box [g [expr {$lo}]]um [g [expr {$ty - 0.2}]]um [g [expr {$lo + 0.4}]]um [g [expr {$ty + 0.2}]]um
+        box {*}$labelbox
         label $net c metal4
+    } else {
+        set name [expr {[dict exists $flatnames $net] ? [dict get $flatnames $net] : $net}]
+        lappend innerlabels "box $labelbox; label $name c metal4"
     }
 }
 
@@ -939,6 +955,9 @@ foreach net $tracks {
 
 # The resistor cells must be on disk before Magic writes the GDS
 cd $::env(LAYOUT_DIR)
+set handle [open integrator1_labels.tcl w]
+puts $handle [join $innerlabels "\n"]
+close $handle
 select top cell
 writeall force
 gds write integrator1.gds

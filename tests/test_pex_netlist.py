@@ -49,15 +49,16 @@ def run(tmp_path, magic=MAGIC, schematic=SCHEMATIC):
 
 def elements(out):
     lines = out.read_text().splitlines()
-    return {line.split()[0]: line.split() for line in lines if line[:1] in "XCR"}
+    return {line.split()[0]: line.split() for line in lines if line[:1] in "XxCR"}
 
 
 def test_fingers_merge_with_their_areas(tmp_path):
     result, out = run(tmp_path)
     assert result.returncode == 0, result.stderr
-    devices = [e for name, e in elements(out).items() if name.startswith("XM")]
+    devices = [e for e in elements(out).values() if "sg13_lv_nmos" in e]
     assert len(devices) == 1
     words = devices[0]
+    assert words[0] == "xm1"
     params = dict(w.split("=") for w in words[6:])
     assert words[1:5] == ["vss", "a", "y", "vss"]
     assert params["m"] == "3"
@@ -76,11 +77,12 @@ def test_shorted_elements_dropped(tmp_path):
 
 def test_small_coupling_goes_to_ground(tmp_path):
     result, out = run(tmp_path)
-    caps = {tuple(e[1:3]): float(e[3]) for n, e in elements(out).items() if n.startswith("CP")}
-    assert caps[("a", "y")] == pytest.approx(2e-15)
-    assert caps[("y", "vss")] == pytest.approx(3.5e-15)
-    assert caps[("a", "vss")] == pytest.approx(0.7e-15)
-    assert caps[("w_10_20_", "vss")] == pytest.approx(0.2e-15)
+    caps = {frozenset(e[1:3]): float(e[3]) for n, e in elements(out).items() if n.startswith("CP")}
+    assert len(caps) == 4
+    assert caps[frozenset(("a", "y"))] == pytest.approx(2e-15)
+    assert caps[frozenset(("y", "vss"))] == pytest.approx(3.5e-15)
+    assert caps[frozenset(("a", "vss"))] == pytest.approx(0.7e-15)
+    assert caps[frozenset(("w_10_20_", "vss"))] == pytest.approx(0.2e-15)
 
 
 def test_floating_net_gets_a_dc_path(tmp_path):
@@ -93,6 +95,33 @@ def test_ports_follow_the_schematic(tmp_path):
     result, out = run(tmp_path)
     header = [l for l in out.read_text().splitlines() if l.startswith(".subckt")]
     assert header == [".subckt integrator1 vdd vss a y"]
+
+
+def test_inner_nets_named_from_the_schematic(tmp_path):
+    schematic = """\
+.subckt integrator1 vdd vss a y
+xamp vdd vss a y half
+.ends
+.subckt half vdd vss in out
+XM1 mid in vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1
+XM2 out in mid vss sg13_lv_nmos w=4u l=1u ng=1 m=1
+.ends
+"""
+    magic = """\
+.subckt integrator1 a y vss vdd
+X0 a_5_5# a vss vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=1u
+X1 y a a_5_5# vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=1u
+X2 y a a_5_5# vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=1u
+C0 a_5_5# vss 2f
+.ends
+"""
+    result, out = run(tmp_path, magic=magic, schematic=schematic)
+    assert result.returncode == 0, result.stderr
+    # drain and source may come out in either order
+    names = {e[0]: ({e[1], e[3]}, e[2], e[4]) for e in elements(out).values() if e[0].startswith("x")}
+    assert names["xamp_xm1"] == ({"vss", "xamp_mid"}, "a", "vss")
+    assert names["xamp_xm2"] == ({"xamp_mid", "y"}, "a", "vss")
+    assert "2 of 2 instances named" in result.stdout
 
 
 def test_missing_port_fails(tmp_path):

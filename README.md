@@ -148,6 +148,7 @@ Two commands do all the set-up on a fresh machine with the tools below.
 | `make`           | netlists the xschem leaves into build/netlist and runs one conversion at tt, printing the DC code |
 | `make test`      | the project's own tests, then `signoff run` on every configuration in signoff/ |
 | `make layout`    | draws integrator1 with Magic into build/layout/integrator1.gds |
+| `make pex`       | extracts integrator1 into the netlist that the benches simulate (build/layout/integrator1_pex.spice) |
 | `make crossings` | the shortest bench of each block at the four crossings of the specification's ranges (outside CI; use `make -j`) |
 | `make powerup`   | the whole circuit at ss_cold with fixed-seed mismatch, from a 10 us supply ramp with rst held to 40 us (outside CI) |
 
@@ -165,14 +166,14 @@ The repository holds the following.
 |-------------------------|-------------------------------------------------------|
 | xschem/                 | leaf schematics and symbols, with their subcells      |
 | netlist/aucratio.spice  | hand-written top cell                                 |
-| layout/                 | Magic Tcl script of integrator1 and its helpers       |
+| layout/                 | Magic Tcl scripts that draw and extract integrator1, and their helpers |
 | benches/                | ngspice testbenches, shared pieces in benches/include |
 | scripts/bitstream.py    | triangular-weighted bitstream mean                    |
 | scripts/modulator_dc.py | runs the two halves of modulator_dc side by side      |
 | signoff/                | sign-off configurations, locked limits, pending rows  |
 | crossings/              | configuration of the crossing and power-up runs       |
 | doc/                    | design review table and design notes                  |
-| tests/                  | tests of the project's own measurement code           |
+| tests/                  | tests of the project's own code, and planted faults   |
 
 ## 6. Simulation time
 
