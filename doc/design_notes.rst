@@ -1054,6 +1054,22 @@ the same netlist as its extraction, so its pex check matches it against the
 layout (3477 fF of wiring). Every int1 row, the whole circuit and the
 crossings now run on it.
 
+The first such netlist kept Magic's generated names for the inner nets, and
+int1_loop at tt read -999 for every figure, because its probes of OTA1's
+inner nodes (v(xdut.xota.tail) and others, which signoff turns into
+xdut.xota_tail) found no such vectors. The drawing script now writes the
+flattened schematic name of every inner track (xota_tail, xcmfb_bap) to a
+side file, which the extraction script labels before it extracts. They are
+kept out of the GDS, where every label is read as a pin. layout/pex_netlist.py
+then names each merged device after the schematic device that it matches by
+model, length, total width and the nets already known, and each match names
+the remaining nets on it (sumpi and sumni, for example). All 67 instances and
+all nets got schematic names. int1_noise sums the flicker of OTA1's devices
+by name, and signoff does not rewrite the names inside its loop, so the deck
+now uses the flat names (xdut.xota_xmp1). At tt on this netlist int1_loop
+gave 70.92 dB and 75.58 degrees (86.8 degrees on the schematic), and
+int1_noise 1.131e-10 V^2 (1.08e-10 on the schematic).
+
 With fingers merged but every coupling kept, int1_settle gave 243.8 ns at tt
 (``signoff sim``) against 241.3 ns on the schematic in the clean-clone run,
 and integrator1.toml's int1_settle gave 183.3 to 361.5 ns over the four
