@@ -1,0 +1,141 @@
+// ----------------------------------------------------------------------------
+// decimator.sv   sinc3 decimator by 256 of the bitstream
+// ----------------------------------------------------------------------------
+//
+// Three integrators at the 1 MHz bit rate, a strobe every 256 clocks, and
+// three combs at the output rate, in a 26-bit signed datapath that wraps as
+// a CIC filter may (the output itself stays within +-2^24). bs = 1 counts as
+// +1 and bs = 0 as -1, so the gain is 256^3 = 2^24 and the filter output is
+// B·2^24. code is that output halved (B·2^23, rounded down) and saturated to
+// 24 bits signed: all ones gives 8 388 607, all zeros -8 388 608.
+//
+// Clocking: one clock domain. bs changes a few ns after the rising edge of
+// clk, so the one flip-flop bs_q captures it on the falling edge; every
+// other register works on the rising edge, half a period after bs_q.
+//
+// Reset: rst_n low clears every register at once. Its release passes two
+// flip-flops on the rising edge, so rst_n may rise at any time.
+//
+// Timing after rst_n rises, counting rising edges of clk from 1:
+//   - sample n is bs at the falling edge after rising edge n + 2;
+//   - output k (k = 1, 2, ...) covers samples up to 256k - 1, and the
+//     first two do not fill the filter's 766 taps with samples from after
+//     the reset, so they stay internal;
+//   - from k = 3 on, code takes output k at rising edge 256k + 5, and valid
+//     is high from that edge to the next one (first at edge 773);
+//   - code holds its value between outputs, and is 0 until the first.
+
+`timescale 1ns / 1ps
+
+module decimator (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        bs,
+    output logic [23:0] code,
+    output logic        valid
+);
+    localparam int W = 26;
+
+    // ------------------------------------------------------------------------
+    // Reset release on the rising edge
+    // ------------------------------------------------------------------------
+
+    logic [1:0] release_q;
+    logic       run_n;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) release_q <= 2'b00;
+        else        release_q <= {release_q[0], 1'b1};
+
+    assign run_n = release_q[1];
+
+    // ------------------------------------------------------------------------
+    // Bitstream on the falling edge
+    // ------------------------------------------------------------------------
+
+    logic bs_q;
+
+    always_ff @(negedge clk or negedge run_n)
+        if (!run_n) bs_q <= 1'b0;
+        else        bs_q <= bs;
+
+    // ------------------------------------------------------------------------
+    // Integrators and output phase
+    // ------------------------------------------------------------------------
+
+    logic signed [W-1:0] sample, int1, int2, int3;
+    logic        [7:0]   phase;
+    logic                strobe;
+
+    assign sample = bs_q ? W'(1) : -W'(1);
+
+    always_ff @(posedge clk or negedge run_n)
+        if (!run_n) begin
+            int1  <= '0;
+            int2  <= '0;
+            int3  <= '0;
+            phase <= '0;
+        end else begin
+            int1  <= int1 + sample;
+            int2  <= int2 + int1;
+            int3  <= int3 + int2;
+            phase <= phase + 8'd1;
+        end
+
+    // int3 holds the triple sum up to sample r - 3 at rising edge r after
+    // the release, so a strobe at phase 2 cuts after samples 256k - 1. The
+    // strobe at r = 2 (k = 0) loads the zeros that precede sample 0.
+    assign strobe = phase == 8'd2;
+
+    // ------------------------------------------------------------------------
+    // Combs at the output rate
+    // ------------------------------------------------------------------------
+
+    logic signed [W-1:0] delay1, delay2, delay3;
+    logic signed [W-1:0] comb1, comb2, comb3;
+
+    assign comb1 = int3  - delay1;
+    assign comb2 = comb1 - delay2;
+    assign comb3 = comb2 - delay3;
+
+    always_ff @(posedge clk or negedge run_n)
+        if (!run_n) begin
+            delay1 <= '0;
+            delay2 <= '0;
+            delay3 <= '0;
+        end else if (strobe) begin
+            delay1 <= int3;
+            delay2 <= comb1;
+            delay3 <= comb2;
+        end
+
+    // ------------------------------------------------------------------------
+    // Halving, saturation and valid from the third output
+    // ------------------------------------------------------------------------
+
+    localparam logic signed [W-2:0] CODE_MAX = (1 <<< 23) - 1;
+    localparam logic signed [W-2:0] CODE_MIN = -(1 <<< 23);
+
+    logic signed [W-2:0] half;
+    logic        [23:0]  saturated;
+    logic        [1:0]   outputs;  // strobes since the release, up to 3
+
+    assign half      = comb3[W-1:1];
+    assign saturated = half > CODE_MAX ? CODE_MAX[23:0]
+                     : half < CODE_MIN ? CODE_MIN[23:0]
+                     : half[23:0];
+
+    always_ff @(posedge clk or negedge run_n)
+        if (!run_n) begin
+            outputs <= '0;
+            valid   <= 1'b0;
+            code    <= '0;
+        end else begin
+            valid <= strobe && outputs == 2'd3;
+            if (strobe && outputs != 2'd3)
+                outputs <= outputs + 2'd1;
+            if (strobe && outputs == 2'd3)
+                code <= saturated;
+        end
+
+endmodule
