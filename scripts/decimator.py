@@ -1,0 +1,213 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# decimator.py   decimator bench, reset test and flow as command benches
+# ----------------------------------------------------------------------------
+"""Runs one of the decimator's command benches and prints its figures.
+
+    bench   benches/decimator_bench.sv in Icarus: failures
+    reset   benches/decimator_reset.sv in Icarus: unknown_bits
+    flow    flow/decimator through OpenROAD-flow-scripts, then
+            flow/decimator/results.tcl in OpenROAD: route_violations,
+            setup_slack_ns, hold_slack_ns
+
+Each works in $SIGNOFF_DIR, or in build/decimator/NAME without it, and exits
+with status 1 when a tool fails or a figure is missing, repeated or not a
+number. A figure that misses its row (failures > 0) is printed, and the exit
+status stays 0, so that the row judges it.
+"""
+
+import argparse
+import math
+import os
+import re
+import shlex
+import shutil
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+RTL = os.path.join(ROOT, "rtl", "decimator.sv")
+FLOW = os.path.join(ROOT, "flow", "decimator")
+PLATFORM = "ihp-sg13g2"
+DERATE = 0.05
+
+BENCHES = {
+    "bench": (os.path.join(ROOT, "benches", "decimator_bench.sv"), "decimator_bench", "failures"),
+    "reset": (os.path.join(ROOT, "benches", "decimator_reset.sv"), "decimator_reset", "unknown_bits"),
+}
+FLOW_FIGURES = ("route_violations", "setup_slack_ns", "hold_slack_ns")
+
+
+class DecimatorError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Parsing
+# ----------------------------------------------------------------------------
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z_0-9]*)\s*=\s*(.*?)\s*$")
+
+
+def parse_figures(text, names, integer=()):
+    """The value of each `name = number` line of `text`, for each of `names`.
+
+    Each name must stand on exactly one line with a finite number; those in
+    `integer` must be whole counts of at least 0.
+    """
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, value = match.groups()
+        if name in found:
+            raise DecimatorError(f"{name} printed more than once")
+        try:
+            number = float(value)
+        except ValueError:
+            raise DecimatorError(f"{name}: not a number: {value!r}") from None
+        if not math.isfinite(number):
+            raise DecimatorError(f"{name}: not finite: {value!r}")
+        if name in integer:
+            if not re.fullmatch(r"\d+", value):
+                raise DecimatorError(f"{name}: not a count: {value!r}")
+            number = int(value)
+        found[name] = number
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise DecimatorError(f"missing {', '.join(missing)}")
+    return found
+
+
+def parse_make_variables(text, names):
+    """Values of `make print-NAME` lines ('NAME: value'), each exactly once."""
+    found = {}
+    for line in text.splitlines():
+        name, colon, value = line.partition(":")
+        if colon and name in names:
+            if name in found:
+                raise DecimatorError(f"make printed {name} more than once")
+            found[name] = value.split()
+    for name in names:
+        if not found.get(name):
+            raise DecimatorError(f"the flow sets no {name}")
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Tools
+# ----------------------------------------------------------------------------
+
+def run(command, log_path, cwd=None, environment=None):
+    """Runs a command with its output in log_path; returns that output."""
+    try:
+        with open(log_path, "w") as log:
+            status = subprocess.run(command, cwd=cwd, env=environment, stdin=subprocess.DEVNULL,
+                                    stdout=log, stderr=subprocess.STDOUT).returncode
+    except OSError as error:
+        raise DecimatorError(f"{command[0]}: {error.strerror}") from None
+    with open(log_path, errors="replace") as handle:
+        text = handle.read()
+    if status != 0:
+        tail = "\n".join(text.splitlines()[-30:])
+        raise DecimatorError(f"{shlex.join(command)} exited with {status} (see {log_path})\n{tail}")
+    return text
+
+
+def out_folder(name):
+    folder = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "decimator", name)
+    os.makedirs(folder, exist_ok=True)
+    return os.path.abspath(folder)
+
+
+# ----------------------------------------------------------------------------
+# Icarus benches
+# ----------------------------------------------------------------------------
+
+def simulate(which, folder, iverilog="iverilog", vvp="vvp"):
+    """Compiles and runs one bench; prints its output and returns its figure."""
+    bench, top, figure = BENCHES[which]
+    program = os.path.join(folder, f"{top}.vvp")
+    if os.path.exists(program):
+        os.remove(program)
+    run(shlex.split(iverilog) + ["-g2012", "-Wall", "-o", program, "-s", top, RTL, bench],
+        os.path.join(folder, "compile.log"))
+    text = run(shlex.split(vvp) + ["-n", program], os.path.join(folder, "run.log"), cwd=folder)
+    print(text, end="" if text.endswith("\n") else "\n")
+    return parse_figures(text, [figure], integer=[figure])[figure]
+
+
+# ----------------------------------------------------------------------------
+# OpenROAD flow
+# ----------------------------------------------------------------------------
+
+def flow(folder, cores, openroad="openroad"):
+    """Places and routes the decimator and returns its three figures."""
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home or not os.path.isfile(os.path.join(flow_home, "Makefile")):
+        raise DecimatorError("FLOW_HOME does not point at OpenROAD-flow-scripts")
+    # the flow tracks its inputs only in part, so each run starts afresh
+    work = os.path.join(folder, "work")
+    shutil.rmtree(work, ignore_errors=True)
+    os.makedirs(work)
+    make = ["make", "-f", os.path.join(flow_home, "Makefile"),
+            f"DESIGN_CONFIG={os.path.join(FLOW, 'config.mk')}", f"WORK_HOME={work}",
+            f"NUM_CORES={cores}"]
+
+    names = ["RESULTS_DIR", "REPORTS_DIR", "LOG_DIR", "SLOW_LIB_FILES", "FAST_LIB_FILES"]
+    variables = parse_make_variables(
+        run(make + ["-s"] + [f"print-{name}" for name in names], os.path.join(folder, "variables.log")),
+        names)
+    results, reports, logs = (variables[name][0] for name in ("RESULTS_DIR", "REPORTS_DIR", "LOG_DIR"))
+
+    # the final report extracts 6_final.spef; 6_final.sdc is a copy of the
+    # routed constraints; no GDS is streamed
+    run(make + [os.path.join(logs, "6_report.log"), os.path.join(results, "6_final.sdc")],
+        os.path.join(folder, "flow.log"))
+
+    environment = dict(os.environ,
+                       DECIMATOR_RESULTS=results, DECIMATOR_REPORTS=reports,
+                       DECIMATOR_SLOW_LIBS=" ".join(variables["SLOW_LIB_FILES"]),
+                       DECIMATOR_FAST_LIBS=" ".join(variables["FAST_LIB_FILES"]),
+                       DECIMATOR_DERATE=str(DERATE))
+    text = run(shlex.split(openroad) + ["-no_init", "-no_splash", "-threads", str(cores), "-exit",
+                                        os.path.join(FLOW, "results.tcl")],
+               os.path.join(folder, "results.log"), cwd=folder, environment=environment)
+    for line in text.splitlines():
+        if line.endswith(" ns") and "corner:" in line:
+            print(line)
+    return parse_figures(text, FLOW_FIGURES, integer=["route_violations"])
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("which", choices=sorted(BENCHES) + ["flow"])
+    parser.add_argument("--cores", type=int, default=2, help="threads of the flow")
+    parser.add_argument("--iverilog", default="iverilog")
+    parser.add_argument("--vvp", default="vvp")
+    parser.add_argument("--openroad", default="openroad")
+    args = parser.parse_args(argv)
+    if args.cores < 1:
+        raise DecimatorError("--cores must be at least 1")
+
+    if args.which == "flow":
+        figures = flow(out_folder("flow"), args.cores, args.openroad)
+        print(f"route_violations = {figures['route_violations']}")
+        print(f"setup_slack_ns = {figures['setup_slack_ns']:.4f}")
+        print(f"hold_slack_ns = {figures['hold_slack_ns']:.4f}")
+    else:
+        simulate(args.which, out_folder(args.which), args.iverilog, args.vvp)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except DecimatorError as error:
+        print(f"decimator: {error}", file=sys.stderr)
+        sys.exit(1)
