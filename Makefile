@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# Makefile   netlists, one conversion, signoff and tests
+# Makefile   netlists, one conversion, decimator runs, signoff and tests
 # ----------------------------------------------------------------------------
 
 export PDK_ROOT ?= /opt/pdk
@@ -12,7 +12,8 @@ SCHEMS   := $(wildcard xschem/*.sch xschem/*.sym)
 CONFIGS  := $(wildcard signoff/*.toml)
 PYTHON   ?= python3
 
-.PHONY: all netlist convert test signoff pytest crossings powerup layout pex layout-png clean
+.PHONY: all netlist convert test signoff pytest crossings powerup layout pex layout-png clean \
+        decimator decimator-bench decimator-reset decimator-flow
 
 all: netlist convert
 
@@ -85,6 +86,22 @@ build/layout/integrator1_pex.spice: build/layout/integrator1.gds layout/extract.
 
 layout-png: build/layout/integrator1.gds
 	klayout -zz -r layout/picture.py -rd gds=$< -rd png=doc/integrator1_layout.png
+
+# ----------------------------------------------------------------------------
+# Decimator: bench, reset test and flow, each in build/decimator
+# ----------------------------------------------------------------------------
+
+decimator: decimator-bench decimator-reset decimator-flow
+
+decimator-bench:
+	$(PYTHON) scripts/decimator.py bench
+
+decimator-reset:
+	$(PYTHON) scripts/decimator.py reset
+
+# OpenROAD-flow-scripts from $(FLOW_HOME) on two threads, for some minutes
+decimator-flow:
+	$(PYTHON) scripts/decimator.py flow --cores 2
 
 # ----------------------------------------------------------------------------
 # Runs outside CI, recorded in doc/design_notes.rst
