@@ -67,7 +67,10 @@ module decimator (
     logic        [7:0]   phase;
     logic                strobe;
 
-    assign sample = bs_q ? W'(1) : -W'(1);
+    // +1 for bs = 1, -1 (all ones) for bs = 0. Written as a concatenation:
+    // Yosys 0.69's read_verilog -sv made bs_q ? W'(1) : -W'(1) the
+    // constant 1 and dropped bs_q, while Icarus simulated it as meant.
+    assign sample = {{(W-1){~bs_q}}, 1'b1};
 
     always_ff @(posedge clk or negedge run_n)
         if (!run_n) begin
