@@ -8,7 +8,9 @@
     reset   benches/decimator_reset.sv in Icarus: unknown_bits
     flow    flow/decimator through OpenROAD-flow-scripts, then
             flow/decimator/results.tcl in OpenROAD: route_violations,
-            setup_slack_ns, hold_slack_ns
+            setup_slack_ns, hold_slack_ns; then the bench and the reset
+            test on the routed netlist with the kit's cell models, in
+            Icarus without delays: netlist_failures, netlist_unknown_bits
 
 Each works in $SIGNOFF_DIR, or in build/decimator/NAME without it, and exits
 with status 1 when a tool fails or a figure is missing, repeated or not a
@@ -36,6 +38,8 @@ BENCHES = {
     "reset": (os.path.join(ROOT, "benches", "decimator_reset.sv"), "decimator_reset", "unknown_bits"),
 }
 FLOW_FIGURES = ("route_violations", "setup_slack_ns", "hold_slack_ns")
+NETLIST_FIGURES = {"bench": "netlist_failures", "reset": "netlist_unknown_bits"}
+CELL_MODELS = os.path.join("verilog", "sg13g2_stdcell.v")
 
 
 class DecimatorError(Exception):
@@ -125,16 +129,24 @@ def out_folder(name):
 # Icarus benches
 # ----------------------------------------------------------------------------
 
-def simulate(which, folder, iverilog="iverilog", vvp="vvp"):
-    """Compiles and runs one bench; prints its output and returns its figure."""
+def simulate(which, folder, sources=(RTL,), iverilog="iverilog", vvp="vvp"):
+    """Compiles and runs one bench on the design in `sources`; returns its
+    output."""
     bench, top, figure = BENCHES[which]
+    os.makedirs(folder, exist_ok=True)
     program = os.path.join(folder, f"{top}.vvp")
     if os.path.exists(program):
         os.remove(program)
-    run(shlex.split(iverilog) + ["-g2012", "-Wall", "-o", program, "-s", top, RTL, bench],
+    # the kit's cell models would bury the bench's own warnings
+    warnings = ["-Wall"] if tuple(sources) == (RTL,) else []
+    run(shlex.split(iverilog) + ["-g2012"] + warnings + ["-o", program, "-s", top, *sources, bench],
         os.path.join(folder, "compile.log"))
-    text = run(shlex.split(vvp) + ["-n", program], os.path.join(folder, "run.log"), cwd=folder)
-    print(text, end="" if text.endswith("\n") else "\n")
+    return run(shlex.split(vvp) + ["-n", program], os.path.join(folder, "run.log"), cwd=folder)
+
+
+def bench_figure(which, text):
+    """The bench's one figure, a count."""
+    figure = BENCHES[which][2]
     return parse_figures(text, [figure], integer=[figure])[figure]
 
 
@@ -142,8 +154,8 @@ def simulate(which, folder, iverilog="iverilog", vvp="vvp"):
 # OpenROAD flow
 # ----------------------------------------------------------------------------
 
-def flow(folder, cores, openroad="openroad"):
-    """Places and routes the decimator and returns its three figures."""
+def flow(folder, cores, openroad="openroad", iverilog="iverilog", vvp="vvp"):
+    """Places and routes the decimator and returns its five figures."""
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not os.path.isfile(os.path.join(flow_home, "Makefile")):
         raise DecimatorError("FLOW_HOME does not point at OpenROAD-flow-scripts")
@@ -155,7 +167,7 @@ def flow(folder, cores, openroad="openroad"):
             f"DESIGN_CONFIG={os.path.join(FLOW, 'config.mk')}", f"WORK_HOME={work}",
             f"NUM_CORES={cores}"]
 
-    names = ["RESULTS_DIR", "REPORTS_DIR", "LOG_DIR", "SLOW_LIB_FILES", "FAST_LIB_FILES"]
+    names = ["RESULTS_DIR", "REPORTS_DIR", "LOG_DIR", "PLATFORM_DIR", "SLOW_LIB_FILES", "FAST_LIB_FILES"]
     variables = parse_make_variables(
         run(make + ["-s"] + [f"print-{name}" for name in names], os.path.join(folder, "variables.log")),
         names)
@@ -177,7 +189,22 @@ def flow(folder, cores, openroad="openroad"):
     for line in text.splitlines():
         if line.endswith(" ns") and "corner:" in line:
             print(line)
-    return parse_figures(text, FLOW_FIGURES, integer=["route_violations"])
+    figures = parse_figures(text, FLOW_FIGURES, integer=["route_violations"])
+
+    # The routed netlist must still do the decimator's job: zero-delay
+    # simulation with the clock tree and the hold buffers in place
+    cells = os.path.join(variables["PLATFORM_DIR"][0], CELL_MODELS)
+    sources = [os.path.join(results, "6_final.v"), cells]
+    for path in sources:
+        if not os.path.isfile(path):
+            raise DecimatorError(f"missing {path}")
+    for which, name in NETLIST_FIGURES.items():
+        text = simulate(which, os.path.join(folder, f"netlist_{which}"), sources, iverilog, vvp)
+        for line in text.splitlines():
+            if line.startswith(("FAIL", "unknown:")):
+                print(f"netlist {line}")
+        figures[name] = bench_figure(which, text)
+    return figures
 
 
 # ----------------------------------------------------------------------------
@@ -196,12 +223,16 @@ def main(argv=None):
         raise DecimatorError("--cores must be at least 1")
 
     if args.which == "flow":
-        figures = flow(out_folder("flow"), args.cores, args.openroad)
+        figures = flow(out_folder("flow"), args.cores, args.openroad, args.iverilog, args.vvp)
         print(f"route_violations = {figures['route_violations']}")
         print(f"setup_slack_ns = {figures['setup_slack_ns']:.4f}")
         print(f"hold_slack_ns = {figures['hold_slack_ns']:.4f}")
+        for name in NETLIST_FIGURES.values():
+            print(f"{name} = {figures[name]}")
     else:
-        simulate(args.which, out_folder(args.which), args.iverilog, args.vvp)
+        text = simulate(args.which, out_folder(args.which), iverilog=args.iverilog, vvp=args.vvp)
+        print(text, end="" if text.endswith("\n") else "\n")
+        bench_figure(args.which, text)
     return 0
 
 

@@ -83,13 +83,14 @@ open(sys.argv[sys.argv.index("-o") + 1], "w").write("program\n")
 VVP = r'''
 import os, sys
 mode = os.environ.get("FAKE_MODE", "ok")
+figure = "unknown_bits" if "reset" in os.path.basename(sys.argv[-1]) else "failures"
 print("FAIL all_ones: output 3: code 8388606, not 8388607")
 if mode == "exit":
     sys.exit(2)
-if mode == "ok":
-    print("failures = 1")
+if mode in ("ok", "flow", "unread", "nohold"):
+    print(f"{figure} = 1")
 if mode == "garbled":
-    print("failures = x")
+    print(f"{figure} = x")
 '''
 
 
@@ -126,13 +127,14 @@ MAKEFILE = r'''
 RESULTS_DIR = $(WORK_HOME)/results
 REPORTS_DIR = $(WORK_HOME)/reports
 LOG_DIR = $(WORK_HOME)/logs
+PLATFORM_DIR = $(FLOW_HOME)/platform
 SLOW_LIB_FILES = /libs/slow.lib
 FAST_LIB_FILES = /libs/fast.lib
 print-%:
 	@echo "$*: $($*)"
 $(LOG_DIR)/6_report.log:
 	@if [ "$(FAKE_MODE)" = "flow" ]; then echo "route failed"; exit 1; fi
-	mkdir -p $(dir $@) && touch $@
+	mkdir -p $(dir $@) $(RESULTS_DIR) && touch $@ $(RESULTS_DIR)/6_final.v
 $(RESULTS_DIR)/6_final.sdc:
 	mkdir -p $(dir $@) && touch $@
 '''
@@ -149,35 +151,42 @@ print("slow corner: setup 798.5000 ns, hold 0.4000 ns")
 print("fast corner: setup 799.0000 ns, hold -0.1000 ns")
 print("route_violations = 2")
 print("setup_slack_ns = 798.5000")
-if mode != "missing":
+if mode != "nohold":
     print("hold_slack_ns = -0.1000")
 '''
 
 
 def run_flow(tmp_path, mode, flow_home=True):
     home = tmp_path / "orfs"
-    home.mkdir(exist_ok=True)
+    (home / "platform" / "verilog").mkdir(parents=True, exist_ok=True)
+    (home / "platform" / "verilog" / "sg13g2_stdcell.v").write_text("// cells\n")
     (home / "Makefile").write_text(MAKEFILE)
     (tmp_path / "openroad.py").write_text(OPENROAD)
+    (tmp_path / "iverilog.py").write_text(IVERILOG)
+    (tmp_path / "vvp.py").write_text(VVP)
     environment = dict(os.environ, FAKE_MODE=mode, SIGNOFF_DIR=str(tmp_path / "run"))
     if flow_home:
         environment["FLOW_HOME"] = str(home)
     else:
         environment.pop("FLOW_HOME", None)
     return subprocess.run(
-        [sys.executable, SCRIPT, "flow", "--openroad", f"{sys.executable} {tmp_path / 'openroad.py'}"],
+        [sys.executable, SCRIPT, "flow", "--openroad", f"{sys.executable} {tmp_path / 'openroad.py'}",
+         "--iverilog", f"{sys.executable} {tmp_path / 'iverilog.py'}",
+         "--vvp", f"{sys.executable} {tmp_path / 'vvp.py'}"],
         capture_output=True, text=True, env=environment)
 
 
-def test_flow_prints_the_three_figures(tmp_path):
+def test_flow_prints_its_figures(tmp_path):
     result = run_flow(tmp_path, "ok")
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
-    assert lines[-3:] == ["route_violations = 2", "setup_slack_ns = 798.5000", "hold_slack_ns = -0.1000"]
+    assert lines[-5:] == ["route_violations = 2", "setup_slack_ns = 798.5000", "hold_slack_ns = -0.1000",
+                          "netlist_failures = 1", "netlist_unknown_bits = 1"]
     assert "fast corner: setup 799.0000 ns, hold -0.1000 ns" in lines
+    assert "netlist FAIL all_ones: output 3: code 8388606, not 8388607" in lines
 
 
-@pytest.mark.parametrize("mode", ["flow", "unread", "missing"])
+@pytest.mark.parametrize("mode", ["flow", "unread", "nohold", "exit", "garbled", "compile"])
 def test_flow_that_fails_or_cannot_be_read_fails(tmp_path, mode):
     result = run_flow(tmp_path, mode)
     assert result.returncode == 1
