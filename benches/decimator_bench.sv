@@ -12,8 +12,10 @@
 //
 // Cases: density 0.75, all ones, all zeros (each also against its fixed
 // code), a ramp stopped 100 clocks into a frame by a new reset, a slow sine
-// after that reset, and a pseudo-random stream. The varying streams come
-// from a first-order sigma-delta loop written here.
+// after that reset, and a pseudo-random stream. The ramp and the sine come
+// from a first-order sigma-delta loop written here; a tone from the
+// modulator's behavioural model is not among the cases, as that model is
+// not built yet.
 //
 // Each failed check prints a line starting with FAIL; the last line is
 // 'failures = N'.
@@ -246,7 +248,7 @@ module decimator_bench;
         run_case("random", RANDOM, 1'b0, 4, 0, 1'b0, 0);
 
         $display("failures = %0d", failures);
-        $finish;
+        $finish(0);
     end
 
 endmodule

@@ -105,7 +105,7 @@ module decimator_reset;
             count += unknown[i];
         $display("reads: %0d", reads);
         $display("unknown_bits = %0d", count);
-        $finish;
+        $finish(0);
     end
 
 endmodule
