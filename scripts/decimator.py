@@ -24,13 +24,13 @@ import os
 import re
 import shlex
 import shutil
+import signal
 import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RTL = os.path.join(ROOT, "rtl", "decimator.sv")
 FLOW = os.path.join(ROOT, "flow", "decimator")
-PLATFORM = "ihp-sg13g2"
 DERATE = 0.05
 
 BENCHES = {
@@ -104,11 +104,21 @@ def parse_make_variables(text, names):
 # ----------------------------------------------------------------------------
 
 def run(command, log_path, cwd=None, environment=None):
-    """Runs a command with its output in log_path; returns that output."""
+    """Runs a command with its output in log_path; returns that output.
+
+    The command runs in a process group of its own, which is ended with
+    this script (a time-out must not leave the flow's tools running).
+    """
     try:
         with open(log_path, "w") as log:
-            status = subprocess.run(command, cwd=cwd, env=environment, stdin=subprocess.DEVNULL,
-                                    stdout=log, stderr=subprocess.STDOUT).returncode
+            process = subprocess.Popen(command, cwd=cwd, env=environment, stdin=subprocess.DEVNULL,
+                                       stdout=log, stderr=subprocess.STDOUT, start_new_session=True)
+            try:
+                status = process.wait()
+            finally:
+                if process.poll() is None:
+                    os.killpg(process.pid, signal.SIGKILL)
+                    process.wait()
     except OSError as error:
         raise DecimatorError(f"{command[0]}: {error.strerror}") from None
     with open(log_path, errors="replace") as handle:
@@ -132,7 +142,7 @@ def out_folder(name):
 def simulate(which, folder, sources=(RTL,), iverilog="iverilog", vvp="vvp"):
     """Compiles and runs one bench on the design in `sources`; returns its
     output."""
-    bench, top, figure = BENCHES[which]
+    bench, top, _ = BENCHES[which]
     os.makedirs(folder, exist_ok=True)
     program = os.path.join(folder, f"{top}.vvp")
     if os.path.exists(program):
@@ -237,6 +247,7 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
+    signal.signal(signal.SIGTERM, lambda number, frame: sys.exit(1))
     try:
         sys.exit(main())
     except DecimatorError as error:
