@@ -13,8 +13,8 @@ cap_cmim capacitors and the kit's poly resistors. OTA1, the first
 integrator's amplifier, is chopped at fs/2 at its inputs and at its folding
 nodes, so its offset and flicker noise leave the band. integrator1 is drawn
 in Magic (layout/integrator1.tcl, shown in doc/integrator1_layout.png). The
-SystemVerilog model and the sinc3 decimator are not built yet (see
-signoff/pending).
+sinc3 decimator is SystemVerilog (rtl/decimator.sv, section 2.1). The
+SystemVerilog model is not built yet (see signoff/pending).
 
 ## 1. Block diagram
 
@@ -47,6 +47,24 @@ The top cell `aucratio` (netlist/aucratio.spice) has the following ports.
 | bs     | output    | bitstream, changes a few ns after the rising edge of clk    |
 
 After a supply ramp, rst must stay high until the bias has started (30 us).
+
+### 2.1 Decimator
+
+The sinc3 decimator `decimator` (rtl/decimator.sv) divides the rate by 256
+in a 26-bit signed datapath. It has the following ports.
+
+| Port       | Direction | Function                                                      |
+|------------|-----------|---------------------------------------------------------------|
+| clk        | input     | the modulator's 1 MHz clock                                   |
+| rst_n      | input     | active low, clears every register at once; its release is synchronised by two flip-flops |
+| bs         | input     | bitstream, 1 as +1 and 0 as -1, captured on the falling edge of clk |
+| code[23:0] | output    | B·2^23, rounded down and saturated to 24 bits signed (all ones 8 388 607, all zeros -8 388 608) |
+| valid      | output    | high for one clock as code takes a new output              |
+
+Every register except the bs capture works on the rising edge. valid stays
+low for the first two outputs after rst_n rises, whose filter taps still
+reach back before the reset, and is first high after rising edge 773, then
+every 256 clocks.
 
 ## 3. Results
 
@@ -139,6 +157,31 @@ to 6.13, the code came within +0.000242 of B and the power was 125.1 uW.
 The stops come within a few nanoseconds of a clock edge, and their cause is
 open (design notes 6.15).
 
+### 3.4 Decimator
+
+The decimator's figures below come from `signoff sim` runs of its three
+benches on commit e57a1c6, not from the clean-clone run. The bench and the
+reset test simulate the RTL in Icarus. The flow routes the design and times
+it at the slow and the fast Liberty corner with a 5% derate, then runs the
+bench and the reset test again on the routed netlist with the kit's cell
+models, in Icarus without delays.
+
+| Row                     | Figure                               | Limit    | Value    |
+|-------------------------|--------------------------------------|----------|----------|
+| decimator_bench         | decimator_bench.failures             | <= 0     | 0        |
+| decimator_reset         | decimator_reset.unknown_bits         | <= 0     | 0        |
+| decimator_route         | decimator_flow.route_violations      | <= 0     | 0        |
+| decimator_setup_slack   | decimator_flow.setup_slack_ns        | >= 0 ns  | 479.50   |
+| decimator_hold_slack    | decimator_flow.hold_slack_ns         | >= 0 ns  | 0.1803   |
+| decimator_netlist_bench | decimator_flow.netlist_failures      | <= 0     | 0        |
+| decimator_netlist_reset | decimator_flow.netlist_unknown_bits  | <= 0     | 0        |
+
+The setup slack is set by bs, which has half a period from its 20 ns input
+budget after the rising edge to the falling edge that captures it, and the
+hold slack by the fast corner. The flow run took 10.4 minutes and 15.7 CPU
+minutes on two threads, at a load of about 13 on 8 cores; detailed routing
+takes most of it.
+
 ## 4. Using it
 
 Two commands do all the set-up on a fresh machine with the tools below.
@@ -150,10 +193,12 @@ Two commands do all the set-up on a fresh machine with the tools below.
 | `make layout`    | draws integrator1 with Magic into build/layout/integrator1.gds |
 | `make crossings` | the shortest bench of each block at the four crossings of the specification's ranges (outside CI; use `make -j`) |
 | `make powerup`   | the whole circuit at ss_cold with fixed-seed mismatch, from a 10 us supply ramp with rst held to 40 us (outside CI) |
+| `make decimator` | the decimator's bench and reset test in Icarus and its OpenROAD flow, in build/decimator |
 
 The project needs these tools on the PATH: `signoff` (the sign-off command),
 ngspice with the IHP SG13G2 models in $PDK_ROOT, xschem, Magic, KLayout with
-its Python module, and Python 3 with pytest. `signoff` prints a verdict as its last line, and only SIGNOFF PASS is
+its Python module, Python 3 with pytest, and for the decimator Icarus
+Verilog, Yosys, OpenROAD and OpenROAD-flow-scripts in $FLOW_HOME. `signoff` prints a verdict as its last line, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed stands in
 signoff/pending.
 
@@ -166,9 +211,12 @@ The repository holds the following.
 | xschem/                 | leaf schematics and symbols, with their subcells      |
 | netlist/aucratio.spice  | hand-written top cell                                 |
 | layout/                 | Magic Tcl script of integrator1 and its helpers       |
-| benches/                | ngspice testbenches, shared pieces in benches/include |
+| benches/                | ngspice testbenches, shared pieces in benches/include, and the decimator's SystemVerilog benches |
 | scripts/bitstream.py    | triangular-weighted bitstream mean                    |
 | scripts/modulator_dc.py | runs the two halves of modulator_dc side by side      |
+| scripts/decimator.py    | runs the decimator's bench, reset test and flow       |
+| rtl/                    | SystemVerilog of the sinc3 decimator                  |
+| flow/decimator/         | configuration and constraints of the decimator's flow |
 | signoff/                | sign-off configurations, locked limits, pending rows  |
 | crossings/              | configuration of the crossing and power-up runs       |
 | doc/                    | design review table and design notes                  |
