@@ -1,24 +1,6 @@
 // ----------------------------------------------------------------------------
 // decimator_bench.sv   self-checking bench of the sinc3 decimator
 // ----------------------------------------------------------------------------
-//
-// Drives bs 5 ns after each rising edge of a 1 MHz clk, as the modulator
-// does, records every bit it drives, and checks each output of the
-// decimator against a direct convolution of those bits with the sinc3
-// impulse response (766 taps, built here from three 256-sample boxes). It
-// checks that valid is high exactly at rising edges 256k + 5 after rst_n
-// rises, from k = 3 on, and nowhere else, and that code and valid are 0
-// while rst_n is low.
-//
-// Cases: density 0.75, all ones, all zeros (each also against its fixed
-// code), a ramp stopped 100 clocks into a frame by a new reset, a slow sine
-// after that reset, and a pseudo-random stream. The ramp and the sine come
-// from a first-order sigma-delta loop written here; a tone from the
-// modulator's behavioural model is not among the cases, as that model is
-// not built yet.
-//
-// Each failed check prints a line starting with FAIL; the last line is
-// 'failures = N'.
 
 `timescale 1ns / 1ps
 
@@ -222,6 +204,10 @@ module decimator_bench;
     // ------------------------------------------------------------------------
     // Cases
     // ------------------------------------------------------------------------
+
+    // A tone from the modulator's behavioural model is not among the cases,
+    // because that model is not built yet. The ramp and the sine come from
+    // the first-order loop above.
 
     initial begin
         build_taps();

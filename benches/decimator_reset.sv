@@ -1,17 +1,6 @@
 // ----------------------------------------------------------------------------
 // decimator_reset.sv   unknown output bits of the decimator after reset
 // ----------------------------------------------------------------------------
-//
-// Powers up with every register unknown and bs unknown, pulls rst_n low
-// with clk stopped, starts clk, releases rst_n and runs 1100 clocks (past
-// the first valid output at rising edge 773), then resets again in mid-frame
-// and runs 300 clocks more. From the moment rst_n first falls, code and
-// valid are read 1 ns after every edge of clk and every change of rst_n,
-// and every 100 ns while clk is stopped.
-//
-// The last line is 'unknown_bits = N': how many of the 25 bits of code and
-// valid were x or z at any of those reads. Each such bit is listed above it
-// with the time it was first seen.
 
 `timescale 1ns / 1ps
 

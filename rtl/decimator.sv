@@ -1,29 +1,6 @@
 // ----------------------------------------------------------------------------
 // decimator.sv   sinc3 decimator by 256 of the bitstream
 // ----------------------------------------------------------------------------
-//
-// Three integrators at the 1 MHz bit rate, a strobe every 256 clocks, and
-// three combs at the output rate, in a 26-bit signed datapath that wraps as
-// a CIC filter may (the output itself stays within +-2^24). bs = 1 counts as
-// +1 and bs = 0 as -1, so the gain is 256^3 = 2^24 and the filter output is
-// B·2^24. code is that output halved (B·2^23, rounded down) and saturated to
-// 24 bits signed: all ones gives 8 388 607, all zeros -8 388 608.
-//
-// Clocking: one clock domain. bs changes a few ns after the rising edge of
-// clk, so the one flip-flop bs_q captures it on the falling edge; every
-// other register works on the rising edge, half a period after bs_q.
-//
-// Reset: rst_n low clears every register at once. Its release passes two
-// flip-flops on the rising edge, so rst_n may rise at any time.
-//
-// Timing after rst_n rises, counting rising edges of clk from 1:
-//   - sample n is bs at the falling edge after rising edge n + 2;
-//   - output k (k = 1, 2, ...) covers samples up to 256k - 1, and the
-//     first two do not fill the filter's 766 taps with samples from after
-//     the reset, so they stay internal;
-//   - from k = 3 on, code takes output k at rising edge 256k + 5, and valid
-//     is high from that edge to the next one (first at edge 773);
-//   - code holds its value between outputs, and is 0 until the first.
 
 `timescale 1ns / 1ps
 
@@ -40,6 +17,8 @@ module decimator (
     // Reset release on the rising edge
     // ------------------------------------------------------------------------
 
+    // rst_n may rise at any time, so its release passes two flip-flops
+
     logic [1:0] release_q;
     logic       run_n;
 
@@ -52,6 +31,9 @@ module decimator (
     // ------------------------------------------------------------------------
     // Bitstream on the falling edge
     // ------------------------------------------------------------------------
+
+    // bs changes a few ns after the rising edge of clk, so this one register
+    // takes it on the falling edge and the rest work on the rising edge
 
     logic bs_q;
 
@@ -87,7 +69,9 @@ module decimator (
 
     // int3 holds the triple sum up to sample r - 3 at rising edge r after
     // the release, so a strobe at phase 2 cuts after samples 256k - 1. The
-    // strobe at r = 2 (k = 0) loads the zeros that precede sample 0.
+    // strobe at r = 2 (k = 0) loads the zeros that precede sample 0. The
+    // first two outputs hold samples from before the reset, so valid rises
+    // with the third, at rising edge 773.
     assign strobe = phase == 8'd2;
 
     // ------------------------------------------------------------------------
@@ -115,6 +99,10 @@ module decimator (
     // ------------------------------------------------------------------------
     // Halving, saturation and valid from the third output
     // ------------------------------------------------------------------------
+
+    // The gain is 256^3 = 2^24, so half the comb output is B·2^23. The
+    // datapath may wrap inside, as a CIC filter's does, but the output stays
+    // within +-2^24.
 
     localparam logic signed [W-2:0] CODE_MAX = (1 <<< 23) - 1;
     localparam logic signed [W-2:0] CODE_MIN = -(1 <<< 23);

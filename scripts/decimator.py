@@ -2,20 +2,11 @@
 # ----------------------------------------------------------------------------
 # decimator.py   decimator bench, reset test and flow as command benches
 # ----------------------------------------------------------------------------
-"""Runs one of the decimator's command benches and prints its figures.
+"""usage: decimator.py bench | reset | flow [--cores N]
 
-    bench   benches/decimator_bench.sv in Icarus: failures
-    reset   benches/decimator_reset.sv in Icarus: unknown_bits
-    flow    flow/decimator through OpenROAD-flow-scripts, then
-            flow/decimator/results.tcl in OpenROAD: route_violations,
-            setup_slack_ns, hold_slack_ns; then the bench and the reset
-            test on the routed netlist with the kit's cell models, in
-            Icarus without delays: netlist_failures, netlist_unknown_bits
-
-Each works in $SIGNOFF_DIR, or in build/decimator/NAME without it, and exits
-with status 1 when a tool fails or a figure is missing, repeated or not a
-number. A figure that misses its row (failures > 0) is printed, and the exit
-status stays 0, so that the row judges it.
+A figure that misses its row is printed with exit status 0, so that the row
+judges it. A tool that fails, or a figure that is missing, repeated or not a
+number, gives exit status 1.
 """
 
 import argparse

@@ -1,9 +1,6 @@
 # ----------------------------------------------------------------------------
 # config.mk   decimator through the stock OpenROAD flow on ihp-sg13g2
 # ----------------------------------------------------------------------------
-# Read by $(FLOW_HOME)/Makefile as DESIGN_CONFIG; scripts/decimator.py flow
-# runs it with WORK_HOME in the run folder. The ihp-sg13g2 settings follow
-# 'signoff help closing'.
 
 DECIMATOR_FLOW := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 

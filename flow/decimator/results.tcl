@@ -1,13 +1,6 @@
 # ----------------------------------------------------------------------------
 # results.tcl   route violations and derated slack of the routed decimator
 # ----------------------------------------------------------------------------
-# Run by scripts/decimator.py flow as 'openroad -exit results.tcl' with
-#   DECIMATOR_RESULTS   the flow's results folder (6_final.odb, .sdc, .spef)
-#   DECIMATOR_REPORTS   the flow's reports folder (5_route_drc.rpt)
-#   DECIMATOR_SLOW_LIBS, DECIMATOR_FAST_LIBS   the flow's Liberty of each corner
-#   DECIMATOR_DERATE    the derate, 0.05 for 5%
-# Prints route_violations, setup_slack_ns and hold_slack_ns (worst over the
-# slow and the fast corner), or exits with status 1 if any cannot be read.
 
 proc stop { message } {
   puts stderr "results.tcl: $message"
