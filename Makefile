@@ -48,7 +48,7 @@ test: netlist pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist layout build/layout/integrator1_pex.spice
+signoff: netlist layout build/netlist/integrator1_drawn.spice build/layout/integrator1_pex.spice
 	@status=0; for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    echo "== signoff run $$config"; \
@@ -76,13 +76,17 @@ build/layout/integrator1.gds: layout/integrator1.tcl layout/rhigh_layers.py
 	$(PYTHON_EXE) layout/rhigh_layers.py $@
 
 # Extraction for the benches, with parallel fingers merged
-build/layout/integrator1_pex.spice: build/layout/integrator1.gds layout/extract.tcl layout/pex_netlist.py build/netlist/integrator1.spice
+build/layout/integrator1_pex.spice: build/layout/integrator1.gds layout/extract.tcl layout/pex_netlist.py build/netlist/integrator1_drawn.spice
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
 	    ../../layout/extract.tcl > extract.log 2>&1 < /dev/null
 	@if grep -qE '^Error|error parsing|I/O error' build/layout/extract.log; then \
 	    grep -E '^Error|error parsing|I/O error' build/layout/extract.log; rm -f $@; exit 1; fi
 	$(PYTHON) layout/pex_netlist.py build/layout/integrator1_magic.spice \
-	    build/netlist/integrator1.spice $@
+	    build/netlist/integrator1_drawn.spice $@
+
+# integrator1 for LVS, without the estimated wire loads CB* and CW*
+build/netlist/integrator1_drawn.spice: build/netlist/integrator1.spice
+	grep -v -E '^C[BW][0-9]+ ' $< > $@
 
 layout-png: build/layout/integrator1.gds
 	klayout -zz -r layout/picture.py -rd gds=$< -rd png=doc/integrator1_layout.png
@@ -116,12 +120,12 @@ CROSSING_RUNS    := $(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS:%=build/cros
 crossings: $(CROSSING_RUNS)
 	@grep -h -E '^(row|[a-z_0-9]+ [a-z_0-9]+: )' $(CROSSING_RUNS) || true
 
-build/crossings/%.log: $(NETLISTS) build/layout/integrator1_pex.spice
+build/crossings/%.log: $(NETLISTS)
 	@mkdir -p build/crossings
 	-signoff sim crossings/crossings.toml $(basename $*) --corner $(patsubst .%,%,$(suffix $*)) \
 	    --samples 0 --out build/crossings/$* > $@ 2>&1
 
-powerup: netlist build/layout/integrator1_pex.spice
+powerup: netlist
 	@mkdir -p build/crossings
 	signoff sim crossings/crossings.toml modulator_powerup --corner ss_cold \
 	    --out build/crossings/powerup | tee build/crossings/powerup.log

@@ -123,28 +123,25 @@ alter vproben acphase=0
 * pair and the sinks are chopped, so their flicker moves to fs/2 and the
 * chopped total keeps only the other devices' flicker.
 * noise1 and noise2 hold the p1 run, noise3 and noise4 the p2 run.
-*
-* The devices carry the flattened names of the extracted integrator1
-* (xota_xmp1 for xota.xmp1), which signoff does not rewrite inside a loop.
 setplot noise3
 let white = onoise_spectrum[110] ^ 2
 let flicker_kept = 0
 set pmos_kept = ( xmpr xmpt xmpc1 xmpc2 xmps1 xmps2 xmpa xmpb xmpct xmpcb xmbta xmbia xmbra xmbtb xmbib xmbrb )
 set nmos_kept = ( xmnc1 xmnc2 xmnac xmna xmnb xmncb xmbma xmbda xmbmb xmbdb )
 foreach device $pmos_kept
-  let flicker_kept = flicker_kept + onoise_n.xdut.xota_{$device}.nsg13_lv_pmos_flicker[80] ^ 2 * 1e4
+  let flicker_kept = flicker_kept + onoise_n.xdut.xota.{$device}.nsg13_lv_pmos_flicker[80] ^ 2 * 1e4
 end
 foreach device $nmos_kept
-  let flicker_kept = flicker_kept + onoise_n.xdut.xota_{$device}.nsg13_lv_nmos_flicker[80] ^ 2 * 1e4
+  let flicker_kept = flicker_kept + onoise_n.xdut.xota.{$device}.nsg13_lv_nmos_flicker[80] ^ 2 * 1e4
 end
 
 * the chopped input pair and sinks
 let flicker_all = flicker_kept
 foreach device xmp1 xmp2
-  let flicker_all = flicker_all + onoise_n.xdut.xota_{$device}.nsg13_lv_pmos_flicker[80] ^ 2 * 1e4
+  let flicker_all = flicker_all + onoise_n.xdut.xota.{$device}.nsg13_lv_pmos_flicker[80] ^ 2 * 1e4
 end
 foreach device xmn1 xmn2
-  let flicker_all = flicker_all + onoise_n.xdut.xota_{$device}.nsg13_lv_nmos_flicker[80] ^ 2 * 1e4
+  let flicker_all = flicker_all + onoise_n.xdut.xota.{$device}.nsg13_lv_nmos_flicker[80] ^ 2 * 1e4
 end
 
 * noise across Cs1 above 2 kHz, which the end of p2 samples

@@ -178,7 +178,48 @@ C {lab_pin.sym} 400 -220 0 0 {name=l70 sig_type=std_logic lab=vocm}
 C {lab_pin.sym} 400 -200 0 0 {name=l71 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 400 -180 0 0 {name=l72 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 400 -160 0 0 {name=l73 sig_type=std_logic lab=p2}
+T {estimated loads, 1% bottom plate plus wiring} -800 0 0 0 0.3 0.3 {}
 T {sg13_lv junction areas come from w and ng (ad, as, pd, ps left at 0)} -800 -60 0 0 0.3 0.3 {}
+C {capa.sym} -800 150 0 0 {name=CB1 m=1 value=60f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -800 120 0 1 {name=l74 sig_type=std_logic lab=ap}
+C {lab_pin.sym} -800 180 0 1 {name=l75 sig_type=std_logic lab=vss}
+T {estimated load} -740 130 0 0 0.25 0.25 {}
+C {capa.sym} -550 150 0 0 {name=CB2 m=1 value=60f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -550 120 0 1 {name=l76 sig_type=std_logic lab=an}
+C {lab_pin.sym} -550 180 0 1 {name=l77 sig_type=std_logic lab=vss}
+T {estimated load} -490 130 0 0 0.25 0.25 {}
+C {capa.sym} -300 150 0 0 {name=CB3 m=1 value=150f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -300 120 0 1 {name=l78 sig_type=std_logic lab=fp}
+C {lab_pin.sym} -300 180 0 1 {name=l79 sig_type=std_logic lab=vss}
+T {estimated load} -240 130 0 0 0.25 0.25 {}
+C {capa.sym} -50 150 0 0 {name=CB4 m=1 value=150f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -50 120 0 1 {name=l80 sig_type=std_logic lab=fn}
+C {lab_pin.sym} -50 180 0 1 {name=l81 sig_type=std_logic lab=vss}
+T {estimated load} 10 130 0 0 0.25 0.25 {}
+C {capa.sym} 200 150 0 0 {name=CW1 m=1 value=30f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 200 120 0 1 {name=l82 sig_type=std_logic lab=sump}
+C {lab_pin.sym} 200 180 0 1 {name=l83 sig_type=std_logic lab=vss}
+T {estimated load} 260 130 0 0 0.25 0.25 {}
+C {capa.sym} -800 350 0 0 {name=CW2 m=1 value=30f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -800 320 0 1 {name=l84 sig_type=std_logic lab=sumn}
+C {lab_pin.sym} -800 380 0 1 {name=l85 sig_type=std_logic lab=vss}
+T {estimated load} -740 330 0 0 0.25 0.25 {}
+C {capa.sym} -550 350 0 0 {name=CW3 m=1 value=50f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -550 320 0 1 {name=l86 sig_type=std_logic lab=op}
+C {lab_pin.sym} -550 380 0 1 {name=l87 sig_type=std_logic lab=vss}
+T {estimated load} -490 330 0 0 0.25 0.25 {}
+C {capa.sym} -300 350 0 0 {name=CW4 m=1 value=50f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -300 320 0 1 {name=l88 sig_type=std_logic lab=on}
+C {lab_pin.sym} -300 380 0 1 {name=l89 sig_type=std_logic lab=vss}
+T {estimated load} -240 330 0 0 0.25 0.25 {}
+C {capa.sym} -50 350 0 0 {name=CW5 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -50 320 0 1 {name=l90 sig_type=std_logic lab=tp}
+C {lab_pin.sym} -50 380 0 1 {name=l91 sig_type=std_logic lab=vss}
+T {estimated load} 10 330 0 0 0.25 0.25 {}
+C {capa.sym} 200 350 0 0 {name=CW6 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 200 320 0 1 {name=l92 sig_type=std_logic lab=tn}
+C {lab_pin.sym} 200 380 0 1 {name=l93 sig_type=std_logic lab=vss}
+T {estimated load} 260 330 0 0 0.25 0.25 {}
 T {input common-mode reference} -800 550 0 0 0.3 0.3 {}
 T {Cs1 input plates return to vcmx, the mean of the four inputs, so the OTA input
 common mode settles at vcmi whatever the source common mode. Equal arms scale X and Y

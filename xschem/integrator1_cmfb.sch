@@ -79,4 +79,17 @@ C {lab_pin.sym} 980 -100 0 0 {name=l38 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 1020 -70 0 1 {name=l39 sig_type=std_logic lab=fn}
 C {lab_pin.sym} 1020 -100 0 1 {name=l40 sig_type=std_logic lab=vss}
 T {as MS2} 1060 -120 0 0 0.25 0.25 {}
+T {estimated loads} -900 100 0 0 0.3 0.3 {}
 T {sg13_lv junction areas come from w and ng (ad, as, pd, ps left at 0)} -900 40 0 0 0.3 0.3 {}
+C {capa.sym} -700 200 0 0 {name=CW1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -700 170 0 1 {name=l41 sig_type=std_logic lab=cmc}
+C {lab_pin.sym} -700 230 0 1 {name=l42 sig_type=std_logic lab=vss}
+T {estimated wire load} -640 180 0 0 0.25 0.25 {}
+C {capa.sym} -400 200 0 0 {name=CW2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -400 170 0 1 {name=l43 sig_type=std_logic lab=bap}
+C {lab_pin.sym} -400 230 0 1 {name=l44 sig_type=std_logic lab=vss}
+T {estimated bottom plate} -340 180 0 0 0.25 0.25 {}
+C {capa.sym} -100 200 0 0 {name=CW3 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -100 170 0 1 {name=l45 sig_type=std_logic lab=ban}
+C {lab_pin.sym} -100 230 0 1 {name=l46 sig_type=std_logic lab=vss}
+T {estimated bottom plate} -40 180 0 0 0.25 0.25 {}
