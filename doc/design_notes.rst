@@ -1051,8 +1051,8 @@ then took 145 s, and KLU on top of it 147 s. Run side by side under the same
 load, the schematic took 159 s and this netlist 161 s, so the extracted
 integrator1 costs the whole circuit no more than its schematic did. signoff/integrator1.toml takes
 the same netlist as its extraction, so its pex check matches it against the
-layout (3477 fF of wiring). Every int1 row, the whole circuit and the
-crossings now run on it.
+layout (3477 fF of wiring). Section 8.18 gives the runs of aucratio.toml on
+it.
 
 The first such netlist kept Magic's generated names for the inner nets, and
 int1_loop at tt read -999 for every figure, because its probes of OTA1's
@@ -1065,8 +1065,9 @@ then names each merged device after the schematic device that it matches by
 model, length, total width and the nets already known, and each match names
 the remaining nets on it (sumpi and sumni, for example). All 67 instances and
 all nets got schematic names. int1_noise sums the flicker of OTA1's devices
-by name, and signoff does not rewrite the names inside its loop, so the deck
-now uses the flat names (xdut.xota_xmp1). At tt on this netlist int1_loop
+by name, and signoff does not rewrite the names inside its loop, so for the
+runs of 8.18 the deck used the flat names (xdut.xota_xmp1). With
+aucratio.toml on the schematic it reads the schematic's names again. At tt on this netlist int1_loop
 gave 70.92 dB and 75.58 degrees (86.8 degrees on the schematic), and
 int1_noise 1.131e-10 V^2 (1.08e-10 on the schematic).
 
@@ -1075,13 +1076,56 @@ With fingers merged but every coupling kept, int1_settle gave 243.8 ns at tt
 and integrator1.toml's int1_settle gave 183.3 to 361.5 ns over the four
 corners against 193.8 to 364.3 ns on signoff's own flat extraction.
 
-8.17 Estimated loads out of the schematic
------------------------------------------
+8.17 Estimated loads and the LVS schematic
+------------------------------------------
 
-The estimated bottom-plate and wiring capacitors of integrator1 (CB1 to CB4
-and CW1 to CW6) and of its CMFB (CW1 to CW3) are removed, because the
-extraction now carries the wiring. The LVS schematic is the plain netlist,
-and the rule that stripped those capacitors for LVS is gone.
+For the runs of 8.18 the estimated bottom-plate and wiring capacitors of
+integrator1 (CB1 to CB4 and CW1 to CW6) and of its CMFB (CW1 to CW3) were
+taken out of the schematic, because the extraction carried the wiring. With
+aucratio.toml back on the schematic they are in place again, and LVS and the
+extraction's naming still read the schematic without them
+(build/netlist/integrator1_drawn.spice).
+
+8.18 aucratio.toml on the extracted integrator1
+----------------------------------------------
+
+With integrator1's layout key in signoff/aucratio.toml (commit 0faed0a),
+every bench that holds integrator1 was run on the extracted netlist of 8.16,
+by ``signoff sim`` at the four corners, with the 30 fixed-seed samples of
+the mismatch rows at ss_hot and ss_cold. The table compares the nominal
+figures with the schematic's from the clean-clone run on commit 887de86.
+
+| Figure                 | tt            | ss_hot        | ss_cold       | ff_cold       |
+|------------------------|---------------|---------------|---------------|---------------|
+| int1_loop.gain_db      | 70.9 / 70.9   | 59.0 / 58.0   | 76.0 / 76.1   | 72.1 / 72.1   |
+| int1_loop.pm_deg       | 75.6 / 86.8   | 63.8 / 82.0   | 78.8 / 89.2   | 76.0 / 83.7   |
+| int1_loop.cmfb_pm_deg  | 86.1 / 88.0   | 89.7 / 90.1   | 86.7 / 87.4   | 82.9 / 85.6   |
+| int1_settle.t_ns       | 192.3 / 241.3 | 320.2 / 318.6 | 368.7 / 317.7 | 196.5 / 176.5 |
+
+The differential phase margin fell by 8 to 18 degrees with the wiring of
+the layout and is 3.8 degrees above its limit at ss_hot. Under mismatch,
+int1_loop measured 29 samples at each slow corner (samples 4 at ss_hot and
+25 at ss_cold stopped on a time step too small), with at least 56.06 dB at
+ss_hot and 75.32 dB at ss_cold. int1_settle settled in 332.2 ns or less in
+the 30 samples at ss_hot, but at ss_cold sample 28 took 404.0 ns, over the
+400 ns limit, and sample 9 stopped at the operating point as on the
+schematic. The drawn block therefore misses int1_settling_mismatch at
+ss_cold by 4 ns in one sample, and needs settling margin before the switch.
+int1_noise gave 1.131e-10 V^2 at tt. int1_offset, int1_reset, int1_sample,
+int2_loop and bias_start on the extracted netlist were ended unfinished, to
+leave the cores to the clean-clone run.
+
+The whole circuit behaved differently. modulator_tt ran through at tt with
+an error of -0.000484 and 126.7 uW, so dc_code_typical and power would be
+met. Of the eight modulator_dc halves, ss_cold and ff_cold ran through with
+a difference of 0.999879 at both, but the B = +0.5 half at ss_hot stopped on
+a time step too small at 143.0 us and the B = -0.5 half at tt at 240.0 us.
+On the schematic all eight halves ran through, and dc_gain_every_corner is
+met. A met row must not be lost to the switch, so aucratio.toml stays on
+the schematic with its estimated wire loads, and the extraction serves
+signoff/integrator1.toml, whose pex check matches it against the layout.
+Both the stops (6.15 and 6.17) and the settling margin must be mended
+before the switch is made.
 
 9. CPU time of the short block benches
 ======================================

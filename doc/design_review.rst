@@ -94,8 +94,11 @@ from a second reading of the plan and the specification.
      - major
      - 26-bit signed datapath saturated to 24 bits, valid held low until the
        third output after reset.
-     - decimator_bench. The decimator is not built yet and is on the pending
-       list.
+     - decimator_bench checks density 0.75 (first code 4 194 304 after
+       rising edge 773), all ones, all zeros and a reset in mid-frame, and
+       decimator_reset counts unknown output bits in Icarus. A tone from the
+       behavioural model is not among the cases, because the model is not
+       built yet.
    * - R9
      - The comparator's input common mode reached 0.57 V with the sum node
        reset to the wrong reference, and its decision window was undefined.
@@ -204,8 +207,9 @@ after the work on the chip's own bias and the chopper.
        DC current of every closed hold and the step of the unheld inner nodes.
      - int1_loop at every corner, held by the project rows
        int1_loop_hold_current and int1_loop_opp_hold. In the clean-clone run
-       58 of the 60 mismatch samples ran, and 2 stopped at their first time
-       step. Larger pivots moved these stops but did not remove them
+       56 of the 60 mismatch samples ran, and 4 stopped at the transient's
+       operating point or their first time step. Larger pivots moved these
+       stops but did not remove them
        (design notes 6.15), and int1_loop_gain_mismatch stays on the
        pending list.
    * - F5

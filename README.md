@@ -191,7 +191,7 @@ Two commands do all the set-up on a fresh machine with the tools below.
 | `make`           | netlists the xschem leaves into build/netlist and runs one conversion at tt, printing the DC code |
 | `make test`      | the project's own tests, then `signoff run` on every configuration in signoff/ |
 | `make layout`    | draws integrator1 with Magic into build/layout/integrator1.gds |
-| `make pex`       | extracts integrator1 into the netlist that the benches simulate (build/layout/integrator1_pex.spice) |
+| `make pex`       | extracts integrator1 into the netlist that signoff/integrator1.toml simulates (build/layout/integrator1_pex.spice) |
 | `make crossings` | the shortest bench of each block at the four crossings of the specification's ranges (outside CI; use `make -j`) |
 | `make powerup`   | the whole circuit at ss_cold with fixed-seed mismatch, from a 10 us supply ramp with rst held to 40 us (outside CI) |
 | `make decimator` | the decimator's bench and reset test in Icarus and its OpenROAD flow, in build/decimator |
