@@ -70,10 +70,12 @@ every 256 clocks.
 
 Except where a note says otherwise, every figure below comes from one
 clean-clone run of `.ci/run` (`signoff run` on both configurations) on commit
-887de86, on the schematic netlists with estimated wire loads, except the
-drawn integrator1's figures, which are from its extracted netlist. Only
-signoff/pending, this README and the design notes changed
-after that commit.
+ab39529, on the schematic netlists with estimated wire loads, except the
+drawn integrator1's figures, which are from its extracted netlist. Both
+configurations ended SIGNOFF OPEN, with every failure on the pending list.
+The schematic netlists are the same as in the run on commit 887de86, and
+every analog figure came out the same. Only signoff/pending, this README, the
+design review and the design notes changed after commit ab39529.
 
 ### 3.1 Locked rows on the block benches
 
@@ -99,10 +101,17 @@ The mismatch rows use 30 fixed-seed samples at each listed corner.
 | int1_loop_gain_mismatch | ss_hot, ss_cold | >= 54 dB  | 55.3 dB (ss_hot), 75.6 dB (ss_cold) in 56 samples; 4 samples stopped (pending) |
 
 The drawn integrator1 (signoff/integrator1.toml) passes KLayout DRC, LVS and
-capacitance extraction. Its extracted netlist, loaded by the schematics of
-integrator2, ffsum and the comparator on the bias cell, settles in
-199.1, 318.1, 364.3 and 193.8 ns (tt, ss_hot, ss_cold, ff_cold). signoff
-fails that row because the loads have no layout (pending, 'tool:').
+the pex check, which matches the project's own extraction (`make pex`, 3477 fF
+of wiring) against the layout. That netlist, loaded by the schematics of
+integrator2, ffsum and the comparator on the bias cell, settles in 192.3,
+320.2, 368.7 and 196.5 ns (tt, ss_hot, ss_cold, ff_cold). signoff fails
+that row because the loads have no layout (pending, 'tool:').
+
+aucratio.toml itself still simulates the schematic. With integrator1's
+layout key in place, `signoff sim` runs on commit 0faed0a met every int1 row
+at the four corners on the extracted netlist, but int1_settle took 404.0 ns
+in one ss_cold mismatch sample, and two modulator_dc halves stopped on a
+time step too small, so the switch was not made (design notes 8.18).
 
 ### 3.2 Project rows
 
@@ -155,16 +164,17 @@ pending list. The mean supply power up to the stop was 126.1 uW. In a
 separate run of the same deck on the integrator1 of before design notes 6.11
 to 6.13, the code came within +0.000242 of B and the power was 125.1 uW.
 The stops come within a few nanoseconds of a clock edge, and their cause is
-open (design notes 6.15).
+open (design notes 6.15 and 6.17). On the extracted integrator1 (design
+notes 8.18) modulator_tt ran through with an error of -0.000484 and
+126.7 uW, while two modulator_dc halves stopped.
 
 ### 3.4 Decimator
 
-The decimator's figures below come from `signoff sim` runs of its three
-benches on commit e57a1c6, not from the clean-clone run. The bench and the
-reset test simulate the RTL in Icarus. The flow routes the design and times
-it at the slow and the fast Liberty corner with a 5% derate, then runs the
-bench and the reset test again on the routed netlist with the kit's cell
-models, in Icarus without delays.
+The decimator's figures come from the same run. The bench and the reset
+test simulate the RTL in Icarus. The flow routes the design and times it at
+the slow and the fast Liberty corner with a 5% derate, then runs the bench
+and the reset test again on the routed netlist with the kit's cell models,
+in Icarus without delays.
 
 | Row                     | Figure                               | Limit    | Value    |
 |-------------------------|--------------------------------------|----------|----------|
@@ -178,9 +188,14 @@ models, in Icarus without delays.
 
 The setup slack is set by bs, which has half a period from its 20 ns input
 budget after the rising edge to the falling edge that captures it, and the
-hold slack by the fast corner. The flow run took 10.4 minutes and 15.7 CPU
-minutes on two threads, at a load of about 13 on 8 cores; detailed routing
-takes most of it.
+hold slack by the fast corner. The bench has no tone from the behavioural
+model, because the model is not built yet.
+
+The planted faults were caught: the swapped comparator inputs
+(tests/faults/comparator_inputs.patch) by comparator_latch, the short phase
+counter of the decimator (tests/faults/decimator_phase.patch) by
+decimator_bench, and the dropped Via4 of integrator1
+(tests/faults/layout_via.patch) by LVS.
 
 ## 4. Using it
 
@@ -225,38 +240,44 @@ The repository holds the following.
 
 ## 6. Simulation time
 
-The clean-clone run of `.ci/run` named in section 3 took 83.9 minutes on
-8 cores and 623 CPU minutes (37 379 s of user time), against the budget of
-40 minutes and 200 CPU minutes. The table gives each bench's run time,
-summed over its runs, from the file times of its run folders. Each run is
-one single-threaded ngspice process, and modulator_dc runs its two halves as
-two processes side by side, so its minutes are summed over both halves.
-With more processes than cores for most of the run, these minutes run above
-the CPU time.
+The clean-clone run of `.ci/run` named in section 3 took 106.3 minutes on
+8 cores, against the budget of 40 minutes and 200 CPU minutes. For its first
+40 minutes it shared the machine with other simulations, so its wall time
+runs above that of a run alone (83.9 minutes on commit 887de86). Its
+simulations took 660 CPU minutes, read from the processor time of the two
+`signoff run` processes and the processes they waited for (656 minutes for
+aucratio.toml and 4 for integrator1.toml). The table gives each bench's run
+time, summed over its runs, from the file times of its run folders. Each run
+is one single-threaded process, and modulator_dc runs its two halves as two
+processes side by side, so its minutes are summed over both halves. With
+more processes than cores for most of the run, these minutes run above the
+CPU time.
 
 | Bench                          | Runs | Minutes | Minutes a run |
 |--------------------------------|------|---------|---------------|
-| modulator_dc (two halves each) | 4    | 465.7   | 116.4         |
-| int1_loop                      | 64   | 89.8    | 1.40          |
-| int1_settle                    | 64   | 48.5    | 0.76          |
-| comparator_decide              | 34   | 45.5    | 1.34          |
-| modulator_tt (stopped at 134 us) | 1  | 30.9    | 30.9          |
-| int1_offset                    | 30   | 20.6    | 0.69          |
-| int1_reset                     | 4    | 12.4    | 3.10          |
-| bias_start                     | 4    | 11.0    | 2.74          |
-| int1_settle (integrator1.toml) | 4    | 8.5     | 2.13          |
+| modulator_dc (two halves each) | 4    | 496.2   | 124.1         |
+| int1_loop                      | 64   | 205.6   | 3.21          |
+| int1_settle                    | 64   | 80.8    | 1.26          |
+| comparator_decide              | 34   | 49.8    | 1.46          |
+| modulator_tt (stopped at 134 us) | 1  | 33.5    | 33.5          |
+| int1_offset                    | 30   | 21.1    | 0.70          |
+| bias_start                     | 4    | 12.9    | 3.22          |
+| int1_reset                     | 4    | 12.7    | 3.18          |
+| decimator_flow                 | 1    | 9.2     | 9.24          |
 | int1_sample                    | 4    | 5.0     | 1.24          |
-| int1_noise                     | 4    | 2.5     | 0.62          |
+| int1_settle (integrator1.toml) | 4    | 2.9     | 0.72          |
+| int1_noise                     | 4    | 2.6     | 0.66          |
 | int2_loop                      | 4    | 2.3     | 0.57          |
-| All                            | 221  | 742.7   |               |
+| decimator_bench                | 1    | 0.0     | 0.03          |
+| decimator_reset                | 1    | 0.0     | 0.01          |
+| All                            | 224  | 934.6   |               |
 
-The whole circuit now runs to the end of its 293 us in most runs, and each
-half of modulator_dc then costs about 45 to 50 CPU minutes. In a 25-cycle
-slice at tt, run by hand with the deck of modulator_tt before the OTA1
-changes of design notes 6.11 to 6.13, the circuit accepted 633 time points a clock cycle. About 180
-of them come from the 10 ns step limit in the quiet part of each phase, and
-most of the rest fall in the first 25 ns after each edge of clk, at steps of
-10 to 20 ps through the edges of the clock generator, the comparator and the
-BS buffer. With 9 whole-circuit runs of 293 cycles, the whole-circuit benches
-alone exceed the 200-minute budget, so it is not met and stands on the
-pending list.
+The whole circuit runs to the end of its 293 us in most runs, and each half
+of modulator_dc then costs about 45 to 50 CPU minutes. In a 16 us slice at
+tt, run by hand with the deck of modulator_tt, the circuit accepted about
+640 time points a clock cycle. About 100 of them come from the 10 ns step
+limit in the quiet part of each phase, and about 530 fall in the first 25 ns
+after each edge of clk, at steps of 2 to 30 ps through the sequential edges
+of the clock generator, the comparator and the BS buffer. With 9
+whole-circuit runs of 293 cycles, the whole-circuit benches alone exceed the
+200-minute budget, so it is not met and stands on the pending list.
