@@ -1249,4 +1249,8 @@ bench that sees it. Run by hand at tt on a patched copy with
 --samples 0``, it gave 7 latch errors and a decision margin of -1e9 ns (no
 decision in the window), so comparator_latch fails. The layout fault
 (tests/faults/layout_via.patch) drops a Via4 of the unit array and is caught
-by LVS in signoff/integrator1.toml.
+by LVS in signoff/integrator1.toml. The logic fault
+(tests/faults/decimator_phase.patch) declares the decimator's phase counter
+7 bits wide, so it strobes every 128 clocks and the gain falls by 8, and
+decimator_bench then counts 98 failures. In the clean-clone run on commit
+ab39529 signoff's faults check caught all three.
