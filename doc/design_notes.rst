@@ -596,8 +596,8 @@ cause is taken to be the same as that of the loop bench's first-step stops
 6.17 A stop reproduced and read
 -------------------------------
 
-The stop of 7.3 at ss_cold_bcs was run again by hand from signoff's run.sp
-with every node saved, and it stopped at the same time (12.0088 us) with
+The stop of 7.3 at ss_cold_bcs (schematic, commit 3fa699e) was run again by
+hand with ngspice from signoff's run.sp with every node saved, and it stopped at the same time (12.0088 us) with
 the same message (clk). In the last accepted points the step grew from 20 ps
 to 1.2 ns as the edges after the fall of clk died out, and the only node
 moving fast was g1, the RC node of the p1d delay line in clkgen (rppd
@@ -1035,8 +1035,9 @@ signoff/aucratio.toml now simulates integrator1 from its layout. Magic's
 flat extraction writes every finger and every unit of a multiplied device as
 its own instance, 315 MOS devices against the schematic's 67 instances.
 With signoff's flat extraction, a 16 us slice of the whole circuit at tt took
-182 s of ngspice user time, against 115 s on the schematic a few minutes
-before (run by hand, on a machine shared with other runs). The time points
+182 s of ngspice user time, against 115 s on the schematic of commit 3fa699e
+a few minutes before (both run by hand with ngspice from signoff's deck of
+modulator_tt, on a machine shared with other runs). The time points
 per cycle were the same (about 640), so the cost is in device evaluations
 and matrix size, not in the steps.
 
@@ -1055,7 +1056,8 @@ layout (3477 fF of wiring). Section 8.18 gives the runs of aucratio.toml on
 it.
 
 The first such netlist kept Magic's generated names for the inner nets, and
-int1_loop at tt read -999 for every figure, because its probes of OTA1's
+int1_loop at tt (``signoff sim`` on the working tree of commit f6d88a1,
+extracted) read -999 for every figure, because its probes of OTA1's
 inner nodes (v(xdut.xota.tail) and others, which signoff turns into
 xdut.xota_tail) found no such vectors. The drawing script now writes the
 flattened schematic name of every inner track (xota_tail, xcmfb_bap) to a
@@ -1067,14 +1069,19 @@ the remaining nets on it (sumpi and sumni, for example). All 67 instances and
 all nets got schematic names. int1_noise sums the flicker of OTA1's devices
 by name, and signoff does not rewrite the names inside its loop, so for the
 runs of 8.18 the deck used the flat names (xdut.xota_xmp1). With
-aucratio.toml on the schematic it reads the schematic's names again. At tt on this netlist int1_loop
-gave 70.92 dB and 75.58 degrees (86.8 degrees on the schematic), and
-int1_noise 1.131e-10 V^2 (1.08e-10 on the schematic).
+aucratio.toml on the schematic it reads the schematic's names again. At tt on this netlist (``signoff sim`` on the
+working tree of commit 0faed0a, extracted) int1_loop gave 70.92 dB and 75.58
+degrees (86.8 degrees on the schematic in the clean-clone run on commit
+887de86), and int1_noise 1.131e-10 V^2 (1.08e-10 on the schematic there).
 
-With fingers merged but every coupling kept, int1_settle gave 243.8 ns at tt
-(``signoff sim``) against 241.3 ns on the schematic in the clean-clone run,
-and integrator1.toml's int1_settle gave 183.3 to 361.5 ns over the four
-corners against 193.8 to 364.3 ns on signoff's own flat extraction.
+With fingers merged but every coupling kept (the working tree before commit
+f6d88a1, extracted), int1_settle gave 243.8 ns at tt (``signoff sim``)
+against 241.3 ns on the schematic in the clean-clone run on commit 887de86,
+and integrator1.toml's int1_settle (``signoff run --only spec``) gave 183.3
+to 361.5 ns over the four corners against 193.8 to 364.3 ns on signoff's own
+flat extraction in that clean-clone run. In the clean-clone run on commit
+ab39529, with couplings lumped and names from the schematic, it gave 192.3,
+320.2, 368.7 and 196.5 ns.
 
 8.17 Estimated loads and the LVS schematic
 ------------------------------------------
@@ -1244,7 +1251,8 @@ comparator_decide stays at about 34 minutes.
 The circuit fault (tests/faults/comparator_inputs.patch) swaps the sp and sn
 labels on the comparator's input pair, a polarity slip that turns the
 loop's feedback positive. It is aimed at comparator_decide, the shortest
-bench that sees it. Run by hand at tt on a patched copy with
+bench that sees it. Run on the schematic, at tt, on a patched copy of the working tree before
+commit f6d88a1, with
 ``signoff sim signoff/aucratio.toml comparator_decide --corner tt
 --samples 0``, it gave 7 latch errors and a decision margin of -1e9 ns (no
 decision in the window), so comparator_latch fails. The layout fault
@@ -1254,3 +1262,30 @@ by LVS in signoff/integrator1.toml. The logic fault
 7 bits wide, so it strobes every 128 clocks and the gain falls by 8, and
 decimator_bench then counts 98 failures. In the clean-clone run on commit
 ab39529 signoff's faults check caught all three.
+
+11. Decimator
+=============
+
+11.1 Input sample folded to a constant
+--------------------------------------
+
+The routed decimator first met every flow row (0 route violations, setup
+slack 798.5 ns, hold slack 0.18 ns, ``signoff sim`` of decimator_flow while
+the decimator was built), but its netlist had dropped bs. Yosys 0.69's
+read_verilog -sv turned ``bs_q ? W'(1) : -W'(1)`` into the constant 1,
+while Icarus simulated the RTL as meant, so the RTL bench passed too. The
+sample is now written as a concatenation of ~bs_q and a 1, and the flow runs
+decimator_bench and decimator_reset again on the routed netlist (6_final.v
+with the kit's cell models, in Icarus without delays), held by the project
+rows decimator_netlist_bench and decimator_netlist_reset. In the clean-clone
+run on commit ab39529 both read 0, with a setup slack of 479.50 ns and a hold
+slack of 0.1803 ns.
+
+11.2 Flow left running after its driver stopped
+-----------------------------------------------
+
+The first driver ran each tool with subprocess.run, so a driver ended from
+outside, as by a time-out, would have left make and OpenROAD running. It
+now starts each tool in a process group of its own, and ends that group
+when it stops or receives SIGTERM.
+

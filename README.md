@@ -164,14 +164,16 @@ pending list. The mean supply power up to the stop was 126.1 uW. In a
 separate run of the same deck on the integrator1 of before design notes 6.11
 to 6.13, the code came within +0.000242 of B and the power was 125.1 uW.
 The stops come within a few nanoseconds of a clock edge, and their cause is
-open (design notes 6.15 and 6.17). On the extracted integrator1 (design
-notes 8.18) modulator_tt ran through with an error of -0.000484 and
-126.7 uW, while two modulator_dc halves stopped.
+open (design notes 6.15 and 6.17). On the extracted integrator1
+(``signoff sim`` on commit 0faed0a, design notes 8.18) modulator_tt ran
+through with an error of -0.000484 and 126.7 uW, while two modulator_dc
+halves stopped.
 
 ### 3.4 Decimator
 
-The decimator's figures come from the same run. The bench and the reset
-test simulate the RTL in Icarus. The flow routes the design and times it at
+The decimator's figures come from the same run, on the RTL and the routed
+netlist (no transistors). The bench and the reset test simulate the RTL in
+Icarus. The flow routes the design and times it at
 the slow and the fast Liberty corner with a 5% derate, then runs the bench
 and the reset test again on the routed netlist with the kit's cell models,
 in Icarus without delays.
@@ -274,7 +276,8 @@ CPU time.
 
 The whole circuit runs to the end of its 293 us in most runs, and each half
 of modulator_dc then costs about 45 to 50 CPU minutes. In a 16 us slice at
-tt, run by hand with the deck of modulator_tt, the circuit accepted about
+tt, run by hand with ngspice from the deck of modulator_tt on the schematic
+of commit 3fa699e, the circuit accepted about
 640 time points a clock cycle. About 100 of them come from the 10 ns step
 limit in the quiet part of each phase, and about 530 fall in the first 25 ns
 after each edge of clk, at steps of 2 to 30 ps through the sequential edges
