@@ -128,11 +128,10 @@ cdtb  dtb  0  15f
 .control
 set num_threads=1
 save v(vdd) v(p1) v(p2) v(p1d) v(p2d) v(d) v(db) v(dt) v(ch) v(chb) v(t1ps) v(t1ns) i(vddc) i(vddk)
-save v(xclk.ckb) v(xclk.ck) v(xclk.a1) v(xclk.a1b) v(xclk.d1a) v(xclk.d1b) v(xclk.d1c) v(xclk.d1d)
-save v(xclk.r1) v(xclk.r1b) v(xclk.r1c) v(p1d) v(xclk.n1x) v(xclk.n1y) v(xclk.g1a) v(xclk.g1b)
-save v(xclk.g1c) v(xclk.g1d) v(xclk.g1e) v(xclk.f1) v(xclk.a2) v(xclk.a2b) v(xclk.d2a) v(xclk.d2b)
-save v(xclk.d2c) v(xclk.d2d) v(xclk.r2) v(xclk.r2b) v(xclk.r2c) v(p2d) v(cmp) v(xclk.g2a)
-save v(xclk.g2b) v(xclk.g2c) v(xclk.g2d) v(xclk.g2e) v(xclk.g2f) v(xclk.g2g) v(xclk.g2h) v(xclk.g2i)
+save v(xclk.ckb) v(xclk.ck) v(xclk.a1) v(xclk.a1b) v(xclk.d1a) v(xclk.d1b) v(xclk.r1) v(xclk.r1b)
+save v(xclk.r1c) v(p1d) v(xclk.n1x) v(xclk.n1y) v(xclk.g1a) v(xclk.g1b) v(xclk.g1c) v(xclk.f1)
+save v(xclk.a2) v(xclk.a2b) v(xclk.d2a) v(xclk.d2b) v(xclk.r2) v(xclk.r2b) v(xclk.r2c) v(p2d)
+save v(cmp) v(xclk.g2a) v(xclk.g2b) v(xclk.g2c) v(xclk.g2d) v(xclk.g2e) v(xclk.g2f) v(xclk.g2g)
 save v(xclk.f2) v(xclk.g2) v(xclk.gap) v(xclk.gapb) v(xclk.m) v(xclk.mb) v(xclk.mf) v(xclk.tog)
 save v(xclk.togb) v(xclk.tf) v(xcmp.cmpb) v(xcmp.ra) v(xcmp.sb) v(xcmp.reset) v(xcmp.set) v(xcmp.q)
 save v(xcmp.qb) v(d) v(db)
@@ -324,11 +323,10 @@ let window = 2750n
 let finish = 6750n
 let limit  = 10n
 let search = 3n
-foreach node xclk.ckb xclk.ck xclk.a1 xclk.a1b xclk.d1a xclk.d1b xclk.d1c
-+ xclk.d1d xclk.r1 xclk.r1b xclk.r1c p1d xclk.n1x xclk.n1y xclk.g1a xclk.g1b
-+ xclk.g1c xclk.g1d xclk.g1e xclk.f1 xclk.a2 xclk.a2b xclk.d2a xclk.d2b
-+ xclk.d2c xclk.d2d xclk.r2 xclk.r2b xclk.r2c p2d cmp xclk.g2a xclk.g2b
-+ xclk.g2c xclk.g2d xclk.g2e xclk.g2f xclk.g2g xclk.g2h xclk.g2i xclk.f2
+foreach node xclk.ckb xclk.ck xclk.a1 xclk.a1b xclk.d1a xclk.d1b xclk.r1
++ xclk.r1b xclk.r1c p1d xclk.n1x xclk.n1y xclk.g1a xclk.g1b xclk.g1c xclk.f1
++ xclk.a2 xclk.a2b xclk.d2a xclk.d2b xclk.r2 xclk.r2b xclk.r2c p2d cmp
++ xclk.g2a xclk.g2b xclk.g2c xclk.g2d xclk.g2e xclk.g2f xclk.g2g xclk.f2
 + xclk.g2 xclk.gap xclk.gapb xclk.m xclk.mb xclk.mf xclk.tog xclk.togb
 + xclk.tf xcmp.cmpb xcmp.ra xcmp.sb xcmp.reset xcmp.set xcmp.q xcmp.qb d db
   let rises = 0

@@ -72,7 +72,7 @@ C {lab_pin.sym} 2500 580 0 1 {name=lxd11_1 lab=vdd}
 C {lab_pin.sym} 2500 600 0 1 {name=lxd11_2 lab=vss}
 C {lab_pin.sym} 2300 580 0 0 {name=lxd11_3 lab=a1}
 C {lab_pin.sym} 2500 620 0 1 {name=lxd11_4 lab=d1a}
-T {five stages, 1.9 ns at tt} 2440 720 0 0 0.18 0.18 {layer=8}
+T {three stages, 1.2 ns at tt} 2440 720 0 0 0.18 0.18 {layer=8}
 C {clkgen_dly.sym} 2820 640 0 0 {name=xd12}
 C {lab_pin.sym} 2920 580 0 1 {name=lxd12_1 lab=vdd}
 C {lab_pin.sym} 2920 600 0 1 {name=lxd12_2 lab=vss}
@@ -82,18 +82,7 @@ C {clkgen_dly.sym} 3240 640 0 0 {name=xd13}
 C {lab_pin.sym} 3340 580 0 1 {name=lxd13_1 lab=vdd}
 C {lab_pin.sym} 3340 600 0 1 {name=lxd13_2 lab=vss}
 C {lab_pin.sym} 3140 580 0 0 {name=lxd13_3 lab=d1b}
-C {lab_pin.sym} 3340 620 0 1 {name=lxd13_4 lab=d1c}
-C {clkgen_dly.sym} 3660 640 0 0 {name=xd14}
-C {lab_pin.sym} 3760 580 0 1 {name=lxd14_1 lab=vdd}
-C {lab_pin.sym} 3760 600 0 1 {name=lxd14_2 lab=vss}
-C {lab_pin.sym} 3560 580 0 0 {name=lxd14_3 lab=d1c}
-C {lab_pin.sym} 3760 620 0 1 {name=lxd14_4 lab=d1d}
-C {clkgen_dly.sym} 4080 640 0 0 {name=xd15}
-C {lab_pin.sym} 4180 580 0 1 {name=lxd15_1 lab=vdd}
-C {lab_pin.sym} 4180 600 0 1 {name=lxd15_2 lab=vss}
-C {lab_pin.sym} 3980 580 0 0 {name=lxd15_3 lab=d1d}
-C {lab_pin.sym} 4180 620 0 1 {name=lxd15_4 lab=r1}
-T {bottom-plate delay of p1d} 4120 720 0 0 0.18 0.18 {layer=8}
+C {lab_pin.sym} 3340 620 0 1 {name=lxd13_4 lab=r1}
 C {clkgen_invx2.sym} 300 900 0 0 {name=x5}
 C {lab_pin.sym} 400 840 0 1 {name=l38 lab=vdd}
 C {lab_pin.sym} 400 860 0 1 {name=l39 lab=vss}
@@ -163,7 +152,7 @@ C {lab_pin.sym} 2500 1620 0 1 {name=lxg11_1 lab=vdd}
 C {lab_pin.sym} 2500 1640 0 1 {name=lxg11_2 lab=vss}
 C {lab_pin.sym} 2300 1620 0 0 {name=lxg11_3 lab=p1d}
 C {lab_pin.sym} 2500 1660 0 1 {name=lxg11_4 lab=g1a}
-T {six stages, 2.7 ns at tt} 2440 1760 0 0 0.18 0.18 {layer=8}
+T {three stages and an inverter, 1.5 ns at tt} 2440 1760 0 0 0.18 0.18 {layer=8}
 C {clkgen_dly.sym} 2820 1680 0 0 {name=xg12}
 C {lab_pin.sym} 2920 1620 0 1 {name=lxg12_1 lab=vdd}
 C {lab_pin.sym} 2920 1640 0 1 {name=lxg12_2 lab=vss}
@@ -174,21 +163,11 @@ C {lab_pin.sym} 3340 1620 0 1 {name=lxg13_1 lab=vdd}
 C {lab_pin.sym} 3340 1640 0 1 {name=lxg13_2 lab=vss}
 C {lab_pin.sym} 3140 1620 0 0 {name=lxg13_3 lab=g1b}
 C {lab_pin.sym} 3340 1660 0 1 {name=lxg13_4 lab=g1c}
-C {clkgen_dly.sym} 3660 1680 0 0 {name=xg14}
-C {lab_pin.sym} 3760 1620 0 1 {name=lxg14_1 lab=vdd}
-C {lab_pin.sym} 3760 1640 0 1 {name=lxg14_2 lab=vss}
-C {lab_pin.sym} 3560 1620 0 0 {name=lxg14_3 lab=g1c}
-C {lab_pin.sym} 3760 1660 0 1 {name=lxg14_4 lab=g1d}
-C {clkgen_dly.sym} 2400 1940 0 0 {name=xg15}
-C {lab_pin.sym} 2500 1880 0 1 {name=lxg15_1 lab=vdd}
-C {lab_pin.sym} 2500 1900 0 1 {name=lxg15_2 lab=vss}
-C {lab_pin.sym} 2300 1880 0 0 {name=lxg15_3 lab=g1d}
-C {lab_pin.sym} 2500 1920 0 1 {name=lxg15_4 lab=g1e}
-C {clkgen_inv.sym} 2820 1940 0 0 {name=xg16}
-C {lab_pin.sym} 2920 1880 0 1 {name=lxg16_1 lab=vdd}
-C {lab_pin.sym} 2920 1900 0 1 {name=lxg16_2 lab=vss}
-C {lab_pin.sym} 2720 1880 0 0 {name=lxg16_3 lab=g1e}
-C {lab_pin.sym} 2920 1920 0 1 {name=lxg16_4 lab=f1}
+C {clkgen_inv.sym} 2820 1940 0 0 {name=xg14}
+C {lab_pin.sym} 2920 1880 0 1 {name=lxg14_1 lab=vdd}
+C {lab_pin.sym} 2920 1900 0 1 {name=lxg14_2 lab=vss}
+C {lab_pin.sym} 2720 1880 0 0 {name=lxg14_3 lab=g1c}
+C {lab_pin.sym} 2920 1920 0 1 {name=lxg14_4 lab=f1}
 T {f1 follows p1d, so p2 waits for it} 2860 2020 0 0 0.18 0.18 {layer=8}
 T {phase 2 and its delayed copy} 240 1840 0 0 0.35 0.35 {}
 C {clkgen_nor2.sym} 300 1940 0 0 {name=x11}
@@ -237,17 +216,7 @@ C {clkgen_dly.sym} 3240 2200 0 0 {name=xd23}
 C {lab_pin.sym} 3340 2140 0 1 {name=lxd23_1 lab=vdd}
 C {lab_pin.sym} 3340 2160 0 1 {name=lxd23_2 lab=vss}
 C {lab_pin.sym} 3140 2140 0 0 {name=lxd23_3 lab=d2b}
-C {lab_pin.sym} 3340 2180 0 1 {name=lxd23_4 lab=d2c}
-C {clkgen_dly.sym} 3660 2200 0 0 {name=xd24}
-C {lab_pin.sym} 3760 2140 0 1 {name=lxd24_1 lab=vdd}
-C {lab_pin.sym} 3760 2160 0 1 {name=lxd24_2 lab=vss}
-C {lab_pin.sym} 3560 2140 0 0 {name=lxd24_3 lab=d2c}
-C {lab_pin.sym} 3760 2180 0 1 {name=lxd24_4 lab=d2d}
-C {clkgen_dly.sym} 4080 2200 0 0 {name=xd25}
-C {lab_pin.sym} 4180 2140 0 1 {name=lxd25_1 lab=vdd}
-C {lab_pin.sym} 4180 2160 0 1 {name=lxd25_2 lab=vss}
-C {lab_pin.sym} 3980 2140 0 0 {name=lxd25_3 lab=d2d}
-C {lab_pin.sym} 4180 2180 0 1 {name=lxd25_4 lab=r2}
+C {lab_pin.sym} 3340 2180 0 1 {name=lxd23_4 lab=r2}
 C {clkgen_invx2.sym} 300 2460 0 0 {name=x13}
 C {lab_pin.sym} 400 2400 0 1 {name=l121 lab=vdd}
 C {lab_pin.sym} 400 2420 0 1 {name=l122 lab=vss}
@@ -290,7 +259,7 @@ C {lab_pin.sym} 2500 2920 0 1 {name=lxg21_1 lab=vdd}
 C {lab_pin.sym} 2500 2940 0 1 {name=lxg21_2 lab=vss}
 C {lab_pin.sym} 2300 2920 0 0 {name=lxg21_3 lab=p2d}
 C {lab_pin.sym} 2500 2960 0 1 {name=lxg21_4 lab=g2a}
-T {ten stages, 4.5 ns at tt, for the decision} 2440 3060 0 0 0.18 0.18 {layer=8}
+T {seven stages and an inverter, 3.3 ns at tt, for the decision} 2440 3060 0 0 0.18 0.18 {layer=8}
 C {clkgen_dly.sym} 2820 2980 0 0 {name=xg22}
 C {lab_pin.sym} 2920 2920 0 1 {name=lxg22_1 lab=vdd}
 C {lab_pin.sym} 2920 2940 0 1 {name=lxg22_2 lab=vss}
@@ -321,27 +290,16 @@ C {lab_pin.sym} 3340 3180 0 1 {name=lxg27_1 lab=vdd}
 C {lab_pin.sym} 3340 3200 0 1 {name=lxg27_2 lab=vss}
 C {lab_pin.sym} 3140 3180 0 0 {name=lxg27_3 lab=g2f}
 C {lab_pin.sym} 3340 3220 0 1 {name=lxg27_4 lab=g2g}
-C {clkgen_dly.sym} 3660 3240 0 0 {name=xg28}
-C {lab_pin.sym} 3760 3180 0 1 {name=lxg28_1 lab=vdd}
-C {lab_pin.sym} 3760 3200 0 1 {name=lxg28_2 lab=vss}
-C {lab_pin.sym} 3560 3180 0 0 {name=lxg28_3 lab=g2g}
-C {lab_pin.sym} 3760 3220 0 1 {name=lxg28_4 lab=g2h}
-C {clkgen_dly.sym} 2400 3500 0 0 {name=xg29}
-C {lab_pin.sym} 2500 3440 0 1 {name=lxg29_1 lab=vdd}
-C {lab_pin.sym} 2500 3460 0 1 {name=lxg29_2 lab=vss}
-C {lab_pin.sym} 2300 3440 0 0 {name=lxg29_3 lab=g2h}
-C {lab_pin.sym} 2500 3480 0 1 {name=lxg29_4 lab=g2i}
-T {f2 and g2 from short-channel inverters, for sharp edges into the gates} 2440 3580 0 0 0.18 0.18 {layer=8}
-C {clkgen_inv.sym} 2820 3500 0 0 {name=xg210}
-C {lab_pin.sym} 2920 3440 0 1 {name=lxg210_1 lab=vdd}
-C {lab_pin.sym} 2920 3460 0 1 {name=lxg210_2 lab=vss}
-C {lab_pin.sym} 2720 3440 0 0 {name=lxg210_3 lab=g2i}
-C {lab_pin.sym} 2920 3480 0 1 {name=lxg210_4 lab=f2}
-C {clkgen_inv.sym} 3240 3500 0 0 {name=xg211}
-C {lab_pin.sym} 3340 3440 0 1 {name=lxg211_1 lab=vdd}
-C {lab_pin.sym} 3340 3460 0 1 {name=lxg211_2 lab=vss}
-C {lab_pin.sym} 3140 3440 0 0 {name=lxg211_3 lab=f2}
-C {lab_pin.sym} 3340 3480 0 1 {name=lxg211_4 lab=g2}
+C {clkgen_inv.sym} 2820 3500 0 0 {name=xg28}
+C {lab_pin.sym} 2920 3440 0 1 {name=lxg28_1 lab=vdd}
+C {lab_pin.sym} 2920 3460 0 1 {name=lxg28_2 lab=vss}
+C {lab_pin.sym} 2720 3440 0 0 {name=lxg28_3 lab=g2g}
+C {lab_pin.sym} 2920 3480 0 1 {name=lxg28_4 lab=f2}
+C {clkgen_inv.sym} 3240 3500 0 0 {name=xg29}
+C {lab_pin.sym} 3340 3440 0 1 {name=lxg29_1 lab=vdd}
+C {lab_pin.sym} 3340 3460 0 1 {name=lxg29_2 lab=vss}
+C {lab_pin.sym} 3140 3440 0 0 {name=lxg29_3 lab=f2}
+C {lab_pin.sym} 3340 3480 0 1 {name=lxg29_4 lab=g2}
 T {chopper gap ends as f2 falls} 3280 3580 0 0 0.18 0.18 {layer=8}
 T {chopper phases at fs/2} 240 3140 0 0 0.35 0.35 {}
 C {clkgen_nor3.sym} 300 3240 0 0 {name=x17}
