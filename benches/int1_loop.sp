@@ -60,6 +60,16 @@ while k <= 13
 end
 save $saved $currents
 
+* A mismatch sample feeds gain_db alone, which is read in p2 at every preset
+* and in both chopper states. The kit gives a threshold shift to every
+* device only in its mismatch libraries, so the bias cell's first NMOS tells
+* a sample from a nominal run.
+let sample = @n.xbias.xmn1.nsg13_lv_nmos[delvto] ne 0
+set acstop = 1g
+if sample
+  set acstop = 10k
+end
+
 * configurations: snapshot time, phase, chopper state (1 = chb), common mode
 set names = ( p1_zero_ch p1_zero_chb p2_zero_ch p2_zero_chb p2_pos_chb p2_pos_ch p2_neg_ch p2_neg_chb )
 compose snap  values 4.49u 5.49u 4.99u 5.99u 7.99u 8.99u 12.99u 13.99u
@@ -108,179 +118,197 @@ foreach config $names
   let p = phase[index]
   let c = chop[index]
   let cm = withcm[index]
-  let expected = expected + 3 + 3 * cm
-
-  * snapshot of the held and inner nodes
-  let k = -1
-  foreach node $held
-    let k = k + 1
-    meas tran snapshot find v($node) at=$&at
-    let heldv[k] = snapshot
+  let skip = sample and (p = 1)
+  if sample
+    let cm = 0
   end
-  let k = -1
-  foreach node $inner
-    let k = k + 1
-    meas tran snapshot find v($node) at=$&at
-    let innerv[k] = snapshot
-  end
-  let x1 = v(op) - v(on)
-  meas tran x1_reached find x1 at=$&at
-  set x1_reached = $&x1_reached
-
-  * common modes of the periodic state that the holds keep
-  let out_wave = (v(op) + v(on)) / 2 - v(vocm)
-  let in_wave = (v(xdut.sump) + v(xdut.sumn)) / 2 - v(vcmi)
-  meas tran out_cm_at find out_wave at=$&at
-  meas tran in_cm_at find in_wave at=$&at
-  let out_cm = out_cm_at * 1000
-  let in_cm = in_cm_at * 1000
-  if abs(out_cm) > abs($out_cm_err_mv)
-    set out_cm_err_mv = $&out_cm
-  end
-  if abs(in_cm) > abs($in_cm_err_mv)
-    set in_cm_err_mv = $&in_cm
-  end
-
-  * static phase, no reset, holds closed
-  alter @vrst[pwl]  = [ 0 0 1 0 ]
-  alter @vdy[pwl]   = [ 0 0 1 0 ]
-  alter @vdx[pwl]   = [ 0 1 1 1 ]
-  alter @vcmp[pulse] = [ 0 0 0 1n 1n 1 2 ]
-  if p = 1
-    alter @vp1[pulse]  = [ $vdd_v $vdd_v 0 1n 1n 1 2 ]
-    alter @vp1d[pulse] = [ $vdd_v $vdd_v 0 1n 1n 1 2 ]
-    alter @vp2[pulse]  = [ 0 0 0 1n 1n 1 2 ]
-    alter @vp2d[pulse] = [ 0 0 0 1n 1n 1 2 ]
+  if skip
+    echo $config: not read in a mismatch sample
   else
-    alter @vp1[pulse]  = [ 0 0 0 1n 1n 1 2 ]
-    alter @vp1d[pulse] = [ 0 0 0 1n 1n 1 2 ]
-    alter @vp2[pulse]  = [ $vdd_v $vdd_v 0 1n 1n 1 2 ]
-    alter @vp2d[pulse] = [ $vdd_v $vdd_v 0 1n 1n 1 2 ]
-  end
-  if c = 1
-    alter @vch[pulse]  = [ 0 0 0 1n 1n 1 2 ]
-    alter @vchb[pulse] = [ $vdd_v $vdd_v 0 1n 1n 1 2 ]
-  else
-    alter @vch[pulse]  = [ $vdd_v $vdd_v 0 1n 1n 1 2 ]
-    alter @vchb[pulse] = [ 0 0 0 1n 1n 1 2 ]
-  end
-  let k = 0
-  foreach node $held
-    let hv = heldv[k]
-    let closed = (p = 2) + heldp1[k]
-    let k = k + 1
-    set kk = $&k
-    alter v.xhold{$kk}.vhold dc = $&hv
-    if closed > 0
-      alter l.xhold{$kk}.lhold = 1e18
-      alter r.xhold{$kk}.rhold = 1
-    else
-      alter l.xhold{$kk}.lhold = 1e9
-      alter r.xhold{$kk}.rhold = 1e12
+    let expected = expected + 3 + 3 * cm
+    if sample
+      let expected = expected - 2
     end
-  end
 
-  * operating point against the snapshot
-  op
-  let k = 0
-  foreach node $held
-    let hv = heldv[k]
-    let err = abs(v($node) - hv) * 1000
-    let closed = (p = 2) + heldp1[k]
-    let k = k + 1
-    set kk = $&k
-    let current = abs(v.xhold{$kk}.vhold#branch) * 1e9
-    if closed > 0
-      echo $config: hold on $node at $&hv V carries $&current nA
-      if err > $hold_err_mv
-        set hold_err_mv = $&err
-      end
-      if current > $hold_current_na
-        set hold_current_na = $&current
-        set hold_worst = $node
+    * snapshot of the held and inner nodes
+    let k = -1
+    foreach node $held
+      let k = k + 1
+      meas tran snapshot find v($node) at=$&at
+      let heldv[k] = snapshot
+    end
+    let k = -1
+    foreach node $inner
+      let k = k + 1
+      meas tran snapshot find v($node) at=$&at
+      let innerv[k] = snapshot
+    end
+    let x1 = v(op) - v(on)
+    meas tran x1_reached find x1 at=$&at
+    set x1_reached = $&x1_reached
+
+    * common modes of the periodic state that the holds keep
+    let out_wave = (v(op) + v(on)) / 2 - v(vocm)
+    let in_wave = (v(xdut.sump) + v(xdut.sumn)) / 2 - v(vcmi)
+    meas tran out_cm_at find out_wave at=$&at
+    meas tran in_cm_at find in_wave at=$&at
+    let out_cm = out_cm_at * 1000
+    let in_cm = in_cm_at * 1000
+    if abs(out_cm) > abs($out_cm_err_mv)
+      set out_cm_err_mv = $&out_cm
+    end
+    if abs(in_cm) > abs($in_cm_err_mv)
+      set in_cm_err_mv = $&in_cm
+    end
+
+    * static phase, no reset, holds closed
+    alter @vrst[pwl]  = [ 0 0 1 0 ]
+    alter @vdy[pwl]   = [ 0 0 1 0 ]
+    alter @vdx[pwl]   = [ 0 1 1 1 ]
+    alter @vcmp[pulse] = [ 0 0 0 1n 1n 1 2 ]
+    if p = 1
+      alter @vp1[pulse]  = [ $vdd_v $vdd_v 0 1n 1n 1 2 ]
+      alter @vp1d[pulse] = [ $vdd_v $vdd_v 0 1n 1n 1 2 ]
+      alter @vp2[pulse]  = [ 0 0 0 1n 1n 1 2 ]
+      alter @vp2d[pulse] = [ 0 0 0 1n 1n 1 2 ]
+    else
+      alter @vp1[pulse]  = [ 0 0 0 1n 1n 1 2 ]
+      alter @vp1d[pulse] = [ 0 0 0 1n 1n 1 2 ]
+      alter @vp2[pulse]  = [ $vdd_v $vdd_v 0 1n 1n 1 2 ]
+      alter @vp2d[pulse] = [ $vdd_v $vdd_v 0 1n 1n 1 2 ]
+    end
+    if c = 1
+      alter @vch[pulse]  = [ 0 0 0 1n 1n 1 2 ]
+      alter @vchb[pulse] = [ $vdd_v $vdd_v 0 1n 1n 1 2 ]
+    else
+      alter @vch[pulse]  = [ $vdd_v $vdd_v 0 1n 1n 1 2 ]
+      alter @vchb[pulse] = [ 0 0 0 1n 1n 1 2 ]
+    end
+    let k = 0
+    foreach node $held
+      let hv = heldv[k]
+      let closed = (p = 2) + heldp1[k]
+      let k = k + 1
+      set kk = $&k
+      alter v.xhold{$kk}.vhold dc = $&hv
+      if closed > 0
+        alter l.xhold{$kk}.lhold = 1e18
+        alter r.xhold{$kk}.rhold = 1
+      else
+        alter l.xhold{$kk}.lhold = 1e9
+        alter r.xhold{$kk}.rhold = 1e12
       end
     end
-  end
-  let k = 0
-  foreach node $inner
-    let err = abs(v($node) - innerv[k]) * 1000
-    let k = k + 1
-    if err > $inner_err_mv
-      set inner_err_mv = $&err
-      set inner_worst = $node
-    end
-  end
-  let gba = v(xdut.xota.gba)
-  let gbb = v(xdut.xota.gbb)
-  echo $config: x1 $x1_reached V, boosters $&gba $&gbb V, out cm $&out_cm mV, in cm $&in_cm mV
 
-  * differential loop, then common-mode loop
-  let mode = 0
-  while mode <= cm
-    alter vprobep acmag=1
-    alter vproben acmag=1
-    if mode = 0
-      alter vproben acphase=180
-    end
-    alter iprobep acmag=0
-    alter iproben acmag=0
-    ac dec 20 1 1g
-    set voltplot = $curplot
-    alter vprobep acmag=0
-    alter vproben acmag=0
-    alter vproben acphase=0
-    alter iprobep acmag=1
-    alter iproben acmag=1
-    if mode = 0
-      alter iproben acphase=180
-    end
-    ac dec 20 1 1g
-    if mode = 0
-      let vv = ({$voltplot}.v(fp) - {$voltplot}.v(fn)) / 2
-      let iv = ({$voltplot}.i(vprobep) - {$voltplot}.i(vproben)) / 2
-      let vi = (v(fp) - v(fn)) / 2
-      let ii = (i(vprobep) - i(vproben)) / 2
-    else
-      let vv = ({$voltplot}.v(fp) + {$voltplot}.v(fn)) / 2
-      let iv = ({$voltplot}.i(vprobep) + {$voltplot}.i(vproben)) / 2
-      let vi = (v(fp) + v(fn)) / 2
-      let ii = (i(vprobep) + i(vproben)) / 2
-    end
-    alter iprobep acmag=0
-    alter iproben acmag=0
-    alter iproben acphase=0
-    let loop = -1 / (1 - 1 / (2 * (iv * vi - vv * ii) + vv + ii))
-    let loop_db = db(loop)
-    let loop_ph = 180 / pi * cph(loop)
-
-    * gain is the plateau below 10 kHz
-    let dc_db = -1e31
-    meas ac dc_db max loop_db from=1 to=10k
-    let f_unity = -1e31
-    meas ac f_unity when loop_db=0 cross=last
-    let ph_unity = -1e31
-    meas ac ph_unity find loop_ph when loop_db=0 cross=last
-    let good = good + (dc_db gt -1e30) + (f_unity gt -1e30) + (ph_unity gt -1e30)
-    let pm = 180 + ph_unity
-    if mode = 0
-      echo $config dm: dc $&dc_db dB, unity $&f_unity Hz, margin $&pm deg
-      if p = 2
-        if dc_db < $gain_db
-          set gain_db = $&dc_db
+    * operating point against the snapshot
+    op
+    let k = 0
+    foreach node $held
+      let hv = heldv[k]
+      let err = abs(v($node) - hv) * 1000
+      let closed = (p = 2) + heldp1[k]
+      let k = k + 1
+      set kk = $&k
+      let current = abs(v.xhold{$kk}.vhold#branch) * 1e9
+      if closed > 0
+        echo $config: hold on $node at $&hv V carries $&current nA
+        if err > $hold_err_mv
+          set hold_err_mv = $&err
+        end
+        if current > $hold_current_na
+          set hold_current_na = $&current
+          set hold_worst = $node
         end
       end
-      if cm = 1
-        if pm < $pm_deg
-          set pm_deg = $&pm
-        end
-      end
-    else
-      echo $config cm: dc $&dc_db dB, unity $&f_unity Hz, margin $&pm deg
-      if pm < $cmfb_pm_deg
-        set cmfb_pm_deg = $&pm
+    end
+    let k = 0
+    foreach node $inner
+      let err = abs(v($node) - innerv[k]) * 1000
+      let k = k + 1
+      if err > $inner_err_mv
+        set inner_err_mv = $&err
+        set inner_worst = $node
       end
     end
-    let mode = mode + 1
+    let gba = v(xdut.xota.gba)
+    let gbb = v(xdut.xota.gbb)
+    echo $config: x1 $x1_reached V, boosters $&gba $&gbb V, out cm $&out_cm mV, in cm $&in_cm mV
+
+    * differential loop, then common-mode loop
+    let mode = 0
+    while mode <= cm
+      alter vprobep acmag=1
+      alter vproben acmag=1
+      if mode = 0
+        alter vproben acphase=180
+      end
+      alter iprobep acmag=0
+      alter iproben acmag=0
+      ac dec 20 1 $acstop
+      set voltplot = $curplot
+      alter vprobep acmag=0
+      alter vproben acmag=0
+      alter vproben acphase=0
+      alter iprobep acmag=1
+      alter iproben acmag=1
+      if mode = 0
+        alter iproben acphase=180
+      end
+      ac dec 20 1 $acstop
+      if mode = 0
+        let vv = ({$voltplot}.v(fp) - {$voltplot}.v(fn)) / 2
+        let iv = ({$voltplot}.i(vprobep) - {$voltplot}.i(vproben)) / 2
+        let vi = (v(fp) - v(fn)) / 2
+        let ii = (i(vprobep) - i(vproben)) / 2
+      else
+        let vv = ({$voltplot}.v(fp) + {$voltplot}.v(fn)) / 2
+        let iv = ({$voltplot}.i(vprobep) + {$voltplot}.i(vproben)) / 2
+        let vi = (v(fp) + v(fn)) / 2
+        let ii = (i(vprobep) + i(vproben)) / 2
+      end
+      alter iprobep acmag=0
+      alter iproben acmag=0
+      alter iproben acphase=0
+      let loop = -1 / (1 - 1 / (2 * (iv * vi - vv * ii) + vv + ii))
+      let loop_db = db(loop)
+      let loop_ph = 180 / pi * cph(loop)
+
+      * gain is the plateau below 10 kHz
+      let dc_db = -1e31
+      meas ac dc_db max loop_db from=1 to=10k
+      let good = good + (dc_db gt -1e30)
+      let f_unity = -1e31
+      let ph_unity = -1e31
+      if sample = 0
+        meas ac f_unity when loop_db=0 cross=last
+        meas ac ph_unity find loop_ph when loop_db=0 cross=last
+        let good = good + (f_unity gt -1e30) + (ph_unity gt -1e30)
+      end
+      let pm = 180 + ph_unity
+      if mode = 0
+        if sample
+          echo $config dm: dc $&dc_db dB
+        else
+          echo $config dm: dc $&dc_db dB, unity $&f_unity Hz, margin $&pm deg
+        end
+        if p = 2
+          if dc_db < $gain_db
+            set gain_db = $&dc_db
+          end
+        end
+        if cm = 1
+          if pm < $pm_deg
+            set pm_deg = $&pm
+          end
+        end
+      else
+        echo $config cm: dc $&dc_db dB, unity $&f_unity Hz, margin $&pm deg
+        if pm < $cmfb_pm_deg
+          set cmfb_pm_deg = $&pm
+        end
+      end
+      let mode = mode + 1
+    end
   end
 
   let index = index + 1
@@ -303,13 +331,15 @@ echo largest hold current on $hold_worst, largest inner-node step on $inner_wors
 
 * figures
 echo gain_db = $gain_db
-echo pm_deg = $pm_deg
-echo cmfb_pm_deg = $cmfb_pm_deg
-echo out_cm_err_mv = $out_cm_err_mv
-echo in_cm_err_mv = $in_cm_err_mv
-echo hold_err_mv = $hold_err_mv
-echo hold_current_na = $hold_current_na
-echo inner_err_mv = $inner_err_mv
+if sample = 0
+  echo pm_deg = $pm_deg
+  echo cmfb_pm_deg = $cmfb_pm_deg
+  echo out_cm_err_mv = $out_cm_err_mv
+  echo in_cm_err_mv = $in_cm_err_mv
+  echo hold_err_mv = $hold_err_mv
+  echo hold_current_na = $hold_current_na
+  echo inner_err_mv = $inner_err_mv
+end
 .endc
 
 .end
