@@ -41,12 +41,12 @@ xint2 vdd 0 x1p x1n p1 p1d p2 p2d rst vcmi vocm in2 x2p x2n x2p x2n integrator2
 .control
 save i(vm1) i(vm2)
 
-* The run stops at 24 us when the reference current has settled by then.
+* The run stops at 16 us when the reference current has settled by then.
 * Otherwise it is repeated to 35 us and read there, so a late start-up
 * still gets its full figure. vcmi and vocm are not read, because behind
-* their decoupling capacitors they are still settling at 24 us.
+* their decoupling capacitors they are still settling at 16 us.
 set accepted = 0
-foreach stop 24 35
+foreach stop 16 35
   if $accepted = 0
     tran 20n {$stop}u
     let last  = $stop*1e-6
