@@ -14,8 +14,8 @@ int1_reset   OTA1 common modes after a reset
 * Sequence
 * ----------------------------------------------------------------------------
 
-* rst falls after the p1 of cycle 4, and X = 0 is sampled every cycle
-vrst  rsts  0 pwl(0 {vdd} 4.506u {vdd} 4.507u 0)
+* rst falls after the p1 of cycle 2, and X = 0 is sampled every cycle
+vrst  rsts  0 pwl(0 {vdd} 2.506u {vdd} 2.507u 0)
 vp1x  p1xs  0 pulse({vdd} 0 504n 1n 1n 510n 1u)
 vp1y  p1ys  0 0
 
@@ -30,11 +30,11 @@ vyn   yns   0 0.25
 
 .control
 save v(xdut.sump) v(xdut.sumn) v(xdut.xota.tail) v(vdd) v(vcmi)
-tran 2n 36.5u 0 10n
+tran 2n 34.5u 0 10n
 let input_cm = (v(xdut.sump) + v(xdut.sumn)) / 2 - v(vcmi)
 let tail_drop = v(vdd) - v(xdut.xota.tail)
-meas tran icm find input_cm at=36.49u
-meas tran tail_vsd find tail_drop at=36.49u
+meas tran icm find input_cm at=34.49u
+meas tran tail_vsd find tail_drop at=34.49u
 let in_cm_err_mv = icm * 1000
 print in_cm_err_mv tail_vsd
 .endc
