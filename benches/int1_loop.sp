@@ -163,6 +163,7 @@ foreach config $names
 
     * static phase, no reset, holds closed
     alter @vrst[pwl]  = [ 0 0 1 0 ]
+    alter @vlatch[pwl] = [ 0 0 1 0 ]
     alter @vdy[pwl]   = [ 0 0 1 0 ]
     alter @vdx[pwl]   = [ 0 1 1 1 ]
     alter @vcmp[pulse] = [ 0 0 0 1n 1n 1 2 ]

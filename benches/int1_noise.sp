@@ -49,6 +49,7 @@ tran 1n 5u 0 10n
 meas tran vdd_v find v(vdd) at=1u
 set vdd_v = $&vdd_v
 alter @vrst[pwl]   = [ 0 0 1 0 ]
+alter @vlatch[pwl]  = [ 0 0 1 0 ]
 alter @vcmp[pulse] = [ 0 0 0 1n 1n 1 2 ]
 alter @vch[pulse]  = [ $vdd_v $vdd_v 0 1n 1n 1 2 ]
 alter @vchb[pulse] = [ 0 0 0 1n 1n 1 2 ]

@@ -10,6 +10,12 @@ xloadc vdd 0 sp sn cmp d db comparator
 cd    d   0 20f
 cdb   db  0 20f
 
-* The comparator's latch is bistable, and without a start state the first
-* operating point failed in some mismatch samples.
+* The comparator's latch is bistable, and gmin and source stepping could
+* leave it metastable or end in NaN on every node (int1_loop and int1_settle
+* mismatch samples at ss_cold and ss_hot). For the operating point a 1 mS tie
+* sets q high and qb low, so the latch has one solution. The tie fades
+* before cmp rises at 4 ns and the benches turn it off for their static runs.
 .nodeset v(xloadc.q)={vdd} v(xloadc.qb)=0
+vlatch   latchstart 0         pwl(0 1 2n 1 3n 0)
+btlatchq  xloadc.q  0 i = 1m * (v(xloadc.q) - v(vdd)) * v(latchstart)
+btlatchqb xloadc.qb 0 i = 1m * v(xloadc.qb) * v(latchstart)
