@@ -3,17 +3,15 @@
 * ----------------------------------------------------------------------------
 
 * Each hold is an inductor and a resistor to a source. In the transient they
-* are 1 H and 1e12 ohm, under 1 pA of leakage. For the static runs they
+* are 1e9 H and 1e12 ohm, under 1 pA of leakage. For the static runs they
 * become 1e18 H and 1 ohm, a short at DC whose resonance with the node
-* capacitance lies far below 1 Hz. The transient inductor is kept small,
-* because its companion resistance L/dt times the pA it carries must cancel
-* in every step. With 1e9 H some mismatch samples stopped at their first time
-* step, and cutting the step only made the term larger. 1e18 H stopped every
-* first step. The outputs of both OTAs are held too, so a
-* microvolt error on a held input can't rail the operating point, and the
-* comparator's latch is held because it is bistable in reset.
+* capacitance lies far below 1 Hz. In the transient, 1e18 H stopped the first
+* time step, 1e12 H threw the CMFB control node off at t = 0 at tt, and 1 H
+* or 1e6 H let the step collapse at ff_cold or ss_cold. The outputs of both OTAs are held
+* too, so a microvolt error on a held input can't rail the operating point,
+* and the comparator's latch is held because it is bistable in reset.
 .subckt hold node
-lhold node  mid  1
+lhold node  mid  1e9
 rhold mid   src  1e12 noisy=0
 vhold src   0    dc 0
 .ends hold
