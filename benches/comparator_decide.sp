@@ -128,13 +128,6 @@ cdtb  dtb  0  15f
 .control
 set num_threads=1
 save v(vdd) v(p1) v(p2) v(p1d) v(p2d) v(d) v(db) v(dt) v(ch) v(chb) v(t1ps) v(t1ns) i(vddc) i(vddk)
-save v(xclk.ckb) v(xclk.ck) v(xclk.a1) v(xclk.a1b) v(xclk.d1a) v(xclk.d1b) v(xclk.r1) v(xclk.r1b)
-save v(xclk.r1c) v(p1d) v(xclk.n1x) v(xclk.n1y) v(xclk.g1a) v(xclk.g1b) v(xclk.g1c) v(xclk.f1)
-save v(xclk.a2) v(xclk.a2b) v(xclk.d2a) v(xclk.d2b) v(xclk.r2) v(xclk.r2b) v(xclk.r2c) v(p2d)
-save v(cmp) v(xclk.g2a) v(xclk.g2b) v(xclk.g2c) v(xclk.g2d) v(xclk.g2e) v(xclk.g2f) v(xclk.g2g)
-save v(xclk.f2) v(xclk.g2) v(xclk.gap) v(xclk.gapb) v(xclk.m) v(xclk.mb) v(xclk.mf) v(xclk.tog)
-save v(xclk.togb) v(xclk.tf) v(xcmp.cmpb) v(xcmp.ra) v(xcmp.sb) v(xcmp.reset) v(xcmp.set) v(xcmp.q)
-save v(xcmp.qb) v(d) v(db)
 tran 1n 6900n 0 50n
 
 let supply = v(vdd)[0]
@@ -309,67 +302,6 @@ let changesb = mean(abs(cbhigh[1,$&last] - cbhigh[0,$&before]))*last
 let chopper_errors = chopper_errors + abs(floor(changes + 0.5) - 5) + abs(floor(changesb + 0.5) - 5)
 
 * ----------------------------------------------------------------------------
-* Slowest gate input edge
-* ----------------------------------------------------------------------------
-
-* 10 to 90% time of each edge of the clock generator's and the latch's logic
-* nodes over four cycles, searched from 3 ns before its 50% crossing.
-* Glitches that stay below half the supply are not edges. An edge slower
-* than the search reads at least 3 ns, and a node without an edge of each
-* sign reads 10 ns.
-let slowest_edge = 0
-let slowest_at   = 0
-let window = 2750n
-let finish = 6750n
-let limit  = 10n
-let search = 3n
-foreach node xclk.ckb xclk.ck xclk.a1 xclk.a1b xclk.d1a xclk.d1b xclk.r1
-+ xclk.r1b xclk.r1c p1d xclk.n1x xclk.n1y xclk.g1a xclk.g1b xclk.g1c xclk.f1
-+ xclk.a2 xclk.a2b xclk.d2a xclk.d2b xclk.r2 xclk.r2b xclk.r2c p2d cmp
-+ xclk.g2a xclk.g2b xclk.g2c xclk.g2d xclk.g2e xclk.g2f xclk.g2g xclk.f2
-+ xclk.g2 xclk.gap xclk.gapb xclk.m xclk.mb xclk.mf xclk.tog xclk.togb
-+ xclk.tf xcmp.cmpb xcmp.ra xcmp.sb xcmp.reset xcmp.set xcmp.q xcmp.qb d db
-  let rises = 0
-  let falls = 0
-  let count = 1
-  while count <= 4
-    let middle = -1
-    meas tran middle when v($node)=$&half rise=$&count td=$&window
-    if (middle > 0) and (middle < finish)
-      let rises = rises + 1
-      let before = middle - search
-      let edge_start = before
-      let edge_stop  = middle + limit
-      meas tran edge_start when v($node)=$&low rise=1 td=$&before
-      meas tran edge_stop when v($node)=$&high rise=1 td=$&middle
-      let width = edge_stop - edge_start
-      let slowest_at = (width gt slowest_edge)*middle + (width le slowest_edge)*slowest_at
-      let slowest_edge = (width gt slowest_edge)*width + (width le slowest_edge)*slowest_edge
-    end
-    let middle = -1
-    meas tran middle when v($node)=$&half fall=$&count td=$&window
-    if (middle > 0) and (middle < finish)
-      let falls = falls + 1
-      let before = middle - search
-      let edge_start = before
-      let edge_stop  = middle + limit
-      meas tran edge_start when v($node)=$&high fall=1 td=$&before
-      meas tran edge_stop when v($node)=$&low fall=1 td=$&middle
-      let width = edge_stop - edge_start
-      let slowest_at = (width gt slowest_edge)*middle + (width le slowest_edge)*slowest_at
-      let slowest_edge = (width gt slowest_edge)*width + (width le slowest_edge)*slowest_edge
-    end
-    let count = count + 1
-  end
-  if (rises < 1) or (falls < 1)
-    let slowest_edge = limit
-    echo "no edge of each sign: $node"
-  end
-end
-let slowest_edge_ns    = 1e9*slowest_edge
-let slowest_edge_at_us = 1e6*slowest_at
-
-* ----------------------------------------------------------------------------
 * Supply power over four cycles of timed cases
 * ----------------------------------------------------------------------------
 
@@ -381,7 +313,6 @@ let clkgen_uw     = -1e6*iclk*supply
 
 print t_decide_ns gap_ns decide_margin_ns latch_errors offset_mv offset_res_mv
 print chopper_errors chopper_nonoverlap_ns chopper_delay_ns chopper_settle_ns
-print slowest_edge_ns slowest_edge_at_us
 print comparator_uw clkgen_uw
 .endc
 

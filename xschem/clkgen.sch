@@ -67,41 +67,39 @@ C {lab_pin.sym} 280 640 0 0 {name=l27 lab=a1b}
 C {lab_pin.sym} 320 670 0 1 {name=l28 lab=vss}
 C {lab_pin.sym} 320 640 0 1 {name=l29 lab=vss}
 T {p/n 2.5} 340 680 0 0 0.18 0.18 {layer=8}
-C {clkgen_dly.sym} 2400 640 0 0 {name=xd11}
-C {lab_pin.sym} 2500 580 0 1 {name=lxd11_1 lab=vdd}
-C {lab_pin.sym} 2500 600 0 1 {name=lxd11_2 lab=vss}
-C {lab_pin.sym} 2300 580 0 0 {name=lxd11_3 lab=a1}
-C {lab_pin.sym} 2500 620 0 1 {name=lxd11_4 lab=d1a}
-T {three stages, 1.2 ns at tt} 2440 720 0 0 0.18 0.18 {layer=8}
-C {clkgen_dly.sym} 2820 640 0 0 {name=xd12}
-C {lab_pin.sym} 2920 580 0 1 {name=lxd12_1 lab=vdd}
-C {lab_pin.sym} 2920 600 0 1 {name=lxd12_2 lab=vss}
-C {lab_pin.sym} 2720 580 0 0 {name=lxd12_3 lab=d1a}
-C {lab_pin.sym} 2920 620 0 1 {name=lxd12_4 lab=d1b}
-C {clkgen_dly.sym} 3240 640 0 0 {name=xd13}
-C {lab_pin.sym} 3340 580 0 1 {name=lxd13_1 lab=vdd}
-C {lab_pin.sym} 3340 600 0 1 {name=lxd13_2 lab=vss}
-C {lab_pin.sym} 3140 580 0 0 {name=lxd13_3 lab=d1b}
-C {lab_pin.sym} 3340 620 0 1 {name=lxd13_4 lab=r1}
+C {clkgen_inv.sym} 720 640 0 0 {name=x4}
+C {lab_pin.sym} 820 580 0 1 {name=l30 lab=vdd}
+C {lab_pin.sym} 820 600 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 620 580 0 0 {name=l32 lab=a1}
+C {lab_pin.sym} 820 620 0 1 {name=l33 lab=e1}
+T {drives the delay RC} 760 720 0 0 0.18 0.18 {layer=8}
+C {sg13g2_pr/rppd.sym} 1140 640 0 0 {name=R1 w=0.5e-6 l=35u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1140 610 0 1 {name=l34 lab=e1}
+C {lab_pin.sym} 1140 670 0 1 {name=l35 lab=r1}
+T {18 kohm delay RC, rppd for its low tempco} 1180 680 0 0 0.18 0.18 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 1560 640 0 0 {name=C1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1560 610 0 1 {name=l36 lab=r1}
+C {lab_pin.sym} 1560 670 0 1 {name=l37 lab=vss}
+T {150 fF, bottom plate on vss, so no plate load} 1600 680 0 0 0.18 0.18 {layer=8}
 C {clkgen_invx2.sym} 300 900 0 0 {name=x5}
 C {lab_pin.sym} 400 840 0 1 {name=l38 lab=vdd}
 C {lab_pin.sym} 400 860 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 200 840 0 0 {name=l40 lab=r1}
 C {lab_pin.sym} 400 880 0 1 {name=l41 lab=r1b}
 T {fans out to p1d, p1x, p1y} 340 980 0 0 0.18 0.18 {layer=8}
-C {clkgen_invx2.sym} 720 900 0 0 {name=x6}
+C {clkgen_inv.sym} 720 900 0 0 {name=x6}
 C {lab_pin.sym} 820 840 0 1 {name=l42 lab=vdd}
 C {lab_pin.sym} 820 860 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 620 840 0 0 {name=l44 lab=r1b}
 C {lab_pin.sym} 820 880 0 1 {name=l45 lab=r1c}
 T {pre-driver} 760 980 0 0 0.18 0.18 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 900 0 0 {name=M3p l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 900 0 0 {name=M3p l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1160 930 0 1 {name=l46 lab=p1d}
 C {lab_pin.sym} 1120 900 0 0 {name=l47 lab=r1c}
 C {lab_pin.sym} 1160 870 0 1 {name=l48 lab=vdd}
 C {lab_pin.sym} 1160 900 0 1 {name=l49 lab=vdd}
-T {0.5 ns edge into 0.3 pF, as p1d clocks the gap delay} 1180 940 0 0 0.18 0.18 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 900 0 0 {name=M3n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1 ns edge into 0.3 pF} 1180 940 0 0 0.18 0.18 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 900 0 0 {name=M3n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 870 0 1 {name=l50 lab=p1d}
 C {lab_pin.sym} 1540 900 0 0 {name=l51 lab=r1c}
 C {lab_pin.sym} 1580 930 0 1 {name=l52 lab=vss}
@@ -147,28 +145,26 @@ C {lab_pin.sym} 740 1450 0 1 {name=l78 lab=vss}
 C {lab_pin.sym} 740 1420 0 1 {name=l79 lab=vss}
 T {p/n 2.5} 760 1460 0 0 0.18 0.18 {layer=8}
 T {gap delay after p1d} 240 1580 0 0 0.35 0.35 {}
-C {clkgen_dly.sym} 2400 1680 0 0 {name=xg11}
-C {lab_pin.sym} 2500 1620 0 1 {name=lxg11_1 lab=vdd}
-C {lab_pin.sym} 2500 1640 0 1 {name=lxg11_2 lab=vss}
-C {lab_pin.sym} 2300 1620 0 0 {name=lxg11_3 lab=p1d}
-C {lab_pin.sym} 2500 1660 0 1 {name=lxg11_4 lab=g1a}
-T {three stages and an inverter, 1.5 ns at tt} 2440 1760 0 0 0.18 0.18 {layer=8}
-C {clkgen_dly.sym} 2820 1680 0 0 {name=xg12}
-C {lab_pin.sym} 2920 1620 0 1 {name=lxg12_1 lab=vdd}
-C {lab_pin.sym} 2920 1640 0 1 {name=lxg12_2 lab=vss}
-C {lab_pin.sym} 2720 1620 0 0 {name=lxg12_3 lab=g1a}
-C {lab_pin.sym} 2920 1660 0 1 {name=lxg12_4 lab=g1b}
-C {clkgen_dly.sym} 3240 1680 0 0 {name=xg13}
-C {lab_pin.sym} 3340 1620 0 1 {name=lxg13_1 lab=vdd}
-C {lab_pin.sym} 3340 1640 0 1 {name=lxg13_2 lab=vss}
-C {lab_pin.sym} 3140 1620 0 0 {name=lxg13_3 lab=g1b}
-C {lab_pin.sym} 3340 1660 0 1 {name=lxg13_4 lab=g1c}
-C {clkgen_inv.sym} 2820 1940 0 0 {name=xg14}
-C {lab_pin.sym} 2920 1880 0 1 {name=lxg14_1 lab=vdd}
-C {lab_pin.sym} 2920 1900 0 1 {name=lxg14_2 lab=vss}
-C {lab_pin.sym} 2720 1880 0 0 {name=lxg14_3 lab=g1c}
-C {lab_pin.sym} 2920 1920 0 1 {name=lxg14_4 lab=f1}
-T {f1 follows p1d, so p2 waits for it} 2860 2020 0 0 0.18 0.18 {layer=8}
+C {clkgen_inv.sym} 300 1680 0 0 {name=x9}
+C {lab_pin.sym} 400 1620 0 1 {name=l80 lab=vdd}
+C {lab_pin.sym} 400 1640 0 1 {name=l81 lab=vss}
+C {lab_pin.sym} 200 1620 0 0 {name=l82 lab=p1d}
+C {lab_pin.sym} 400 1660 0 1 {name=l83 lab=h1}
+T {taps the real p1d edge} 340 1760 0 0 0.18 0.18 {layer=8}
+C {sg13g2_pr/rppd.sym} 720 1680 0 0 {name=R2 w=0.5e-6 l=96u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 720 1650 0 1 {name=l84 lab=h1}
+C {lab_pin.sym} 720 1710 0 1 {name=l85 lab=g1}
+T {50 kohm gap RC} 760 1720 0 0 0.18 0.18 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 1140 1680 0 0 {name=C2 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1140 1650 0 1 {name=l86 lab=g1}
+C {lab_pin.sym} 1140 1710 0 1 {name=l87 lab=vss}
+T {150 fF, as C1} 1180 1720 0 0 0.18 0.18 {layer=8}
+C {clkgen_inv.sym} 1560 1680 0 0 {name=x10}
+C {lab_pin.sym} 1660 1620 0 1 {name=l88 lab=vdd}
+C {lab_pin.sym} 1660 1640 0 1 {name=l89 lab=vss}
+C {lab_pin.sym} 1460 1620 0 0 {name=l90 lab=g1}
+C {lab_pin.sym} 1660 1660 0 1 {name=l91 lab=f1}
+T {logic load only} 1600 1760 0 0 0.18 0.18 {layer=8}
 T {phase 2 and its delayed copy} 240 1840 0 0 0.35 0.35 {}
 C {clkgen_nor2.sym} 300 1940 0 0 {name=x11}
 C {lab_pin.sym} 400 1880 0 1 {name=l92 lab=vdd}
@@ -201,41 +197,39 @@ C {lab_pin.sym} 280 2200 0 0 {name=l110 lab=a2b}
 C {lab_pin.sym} 320 2230 0 1 {name=l111 lab=vss}
 C {lab_pin.sym} 320 2200 0 1 {name=l112 lab=vss}
 T {p/n 2.5} 340 2240 0 0 0.18 0.18 {layer=8}
-C {clkgen_dly.sym} 2400 2200 0 0 {name=xd21}
-C {lab_pin.sym} 2500 2140 0 1 {name=lxd21_1 lab=vdd}
-C {lab_pin.sym} 2500 2160 0 1 {name=lxd21_2 lab=vss}
-C {lab_pin.sym} 2300 2140 0 0 {name=lxd21_3 lab=a2}
-C {lab_pin.sym} 2500 2180 0 1 {name=lxd21_4 lab=d2a}
-T {as the p1d delay} 2440 2280 0 0 0.18 0.18 {layer=8}
-C {clkgen_dly.sym} 2820 2200 0 0 {name=xd22}
-C {lab_pin.sym} 2920 2140 0 1 {name=lxd22_1 lab=vdd}
-C {lab_pin.sym} 2920 2160 0 1 {name=lxd22_2 lab=vss}
-C {lab_pin.sym} 2720 2140 0 0 {name=lxd22_3 lab=d2a}
-C {lab_pin.sym} 2920 2180 0 1 {name=lxd22_4 lab=d2b}
-C {clkgen_dly.sym} 3240 2200 0 0 {name=xd23}
-C {lab_pin.sym} 3340 2140 0 1 {name=lxd23_1 lab=vdd}
-C {lab_pin.sym} 3340 2160 0 1 {name=lxd23_2 lab=vss}
-C {lab_pin.sym} 3140 2140 0 0 {name=lxd23_3 lab=d2b}
-C {lab_pin.sym} 3340 2180 0 1 {name=lxd23_4 lab=r2}
+C {clkgen_inv.sym} 720 2200 0 0 {name=x12}
+C {lab_pin.sym} 820 2140 0 1 {name=l113 lab=vdd}
+C {lab_pin.sym} 820 2160 0 1 {name=l114 lab=vss}
+C {lab_pin.sym} 620 2140 0 0 {name=l115 lab=a2}
+C {lab_pin.sym} 820 2180 0 1 {name=l116 lab=e2}
+T {drives the delay RC} 760 2280 0 0 0.18 0.18 {layer=8}
+C {sg13g2_pr/rppd.sym} 1140 2200 0 0 {name=R3 w=0.5e-6 l=35u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1140 2170 0 1 {name=l117 lab=e2}
+C {lab_pin.sym} 1140 2230 0 1 {name=l118 lab=r2}
+T {18 kohm delay RC} 1180 2240 0 0 0.18 0.18 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 1560 2200 0 0 {name=C3 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1560 2170 0 1 {name=l119 lab=r2}
+C {lab_pin.sym} 1560 2230 0 1 {name=l120 lab=vss}
+T {150 fF, as C1} 1600 2240 0 0 0.18 0.18 {layer=8}
 C {clkgen_invx2.sym} 300 2460 0 0 {name=x13}
 C {lab_pin.sym} 400 2400 0 1 {name=l121 lab=vdd}
 C {lab_pin.sym} 400 2420 0 1 {name=l122 lab=vss}
 C {lab_pin.sym} 200 2400 0 0 {name=l123 lab=r2}
 C {lab_pin.sym} 400 2440 0 1 {name=l124 lab=r2b}
 T {as the p1d path, for equal delays} 340 2540 0 0 0.18 0.18 {layer=8}
-C {clkgen_invx2.sym} 720 2460 0 0 {name=x14}
+C {clkgen_inv.sym} 720 2460 0 0 {name=x14}
 C {lab_pin.sym} 820 2400 0 1 {name=l125 lab=vdd}
 C {lab_pin.sym} 820 2420 0 1 {name=l126 lab=vss}
 C {lab_pin.sym} 620 2400 0 0 {name=l127 lab=r2b}
 C {lab_pin.sym} 820 2440 0 1 {name=l128 lab=r2c}
 T {pre-driver} 760 2540 0 0 0.18 0.18 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 2460 0 0 {name=M8p l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 2460 0 0 {name=M8p l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1160 2490 0 1 {name=l129 lab=p2d}
 C {lab_pin.sym} 1120 2460 0 0 {name=l130 lab=r2c}
 C {lab_pin.sym} 1160 2430 0 1 {name=l131 lab=vdd}
 C {lab_pin.sym} 1160 2460 0 1 {name=l132 lab=vdd}
-T {0.6 ns edge into 0.4 pF, as p2d clocks the gap logic} 1180 2500 0 0 0.18 0.18 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 2460 0 0 {name=M8n l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1 ns edge into 0.4 pF} 1180 2500 0 0 0.18 0.18 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 2460 0 0 {name=M8n l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 2430 0 1 {name=l133 lab=p2d}
 C {lab_pin.sym} 1540 2460 0 0 {name=l134 lab=r2c}
 C {lab_pin.sym} 1580 2490 0 1 {name=l135 lab=vss}
@@ -254,53 +248,26 @@ C {lab_pin.sym} 740 2750 0 1 {name=l143 lab=vss}
 C {lab_pin.sym} 740 2720 0 1 {name=l144 lab=vss}
 T {p/n 2.5} 760 2760 0 0 0.18 0.18 {layer=8}
 T {gap delay after p2d} 240 2880 0 0 0.35 0.35 {}
-C {clkgen_dly.sym} 2400 2980 0 0 {name=xg21}
-C {lab_pin.sym} 2500 2920 0 1 {name=lxg21_1 lab=vdd}
-C {lab_pin.sym} 2500 2940 0 1 {name=lxg21_2 lab=vss}
-C {lab_pin.sym} 2300 2920 0 0 {name=lxg21_3 lab=p2d}
-C {lab_pin.sym} 2500 2960 0 1 {name=lxg21_4 lab=g2a}
-T {seven stages and an inverter, 3.3 ns at tt, for the decision} 2440 3060 0 0 0.18 0.18 {layer=8}
-C {clkgen_dly.sym} 2820 2980 0 0 {name=xg22}
-C {lab_pin.sym} 2920 2920 0 1 {name=lxg22_1 lab=vdd}
-C {lab_pin.sym} 2920 2940 0 1 {name=lxg22_2 lab=vss}
-C {lab_pin.sym} 2720 2920 0 0 {name=lxg22_3 lab=g2a}
-C {lab_pin.sym} 2920 2960 0 1 {name=lxg22_4 lab=g2b}
-C {clkgen_dly.sym} 3240 2980 0 0 {name=xg23}
-C {lab_pin.sym} 3340 2920 0 1 {name=lxg23_1 lab=vdd}
-C {lab_pin.sym} 3340 2940 0 1 {name=lxg23_2 lab=vss}
-C {lab_pin.sym} 3140 2920 0 0 {name=lxg23_3 lab=g2b}
-C {lab_pin.sym} 3340 2960 0 1 {name=lxg23_4 lab=g2c}
-C {clkgen_dly.sym} 3660 2980 0 0 {name=xg24}
-C {lab_pin.sym} 3760 2920 0 1 {name=lxg24_1 lab=vdd}
-C {lab_pin.sym} 3760 2940 0 1 {name=lxg24_2 lab=vss}
-C {lab_pin.sym} 3560 2920 0 0 {name=lxg24_3 lab=g2c}
-C {lab_pin.sym} 3760 2960 0 1 {name=lxg24_4 lab=g2d}
-C {clkgen_dly.sym} 2400 3240 0 0 {name=xg25}
-C {lab_pin.sym} 2500 3180 0 1 {name=lxg25_1 lab=vdd}
-C {lab_pin.sym} 2500 3200 0 1 {name=lxg25_2 lab=vss}
-C {lab_pin.sym} 2300 3180 0 0 {name=lxg25_3 lab=g2d}
-C {lab_pin.sym} 2500 3220 0 1 {name=lxg25_4 lab=g2e}
-C {clkgen_dly.sym} 2820 3240 0 0 {name=xg26}
-C {lab_pin.sym} 2920 3180 0 1 {name=lxg26_1 lab=vdd}
-C {lab_pin.sym} 2920 3200 0 1 {name=lxg26_2 lab=vss}
-C {lab_pin.sym} 2720 3180 0 0 {name=lxg26_3 lab=g2e}
-C {lab_pin.sym} 2920 3220 0 1 {name=lxg26_4 lab=g2f}
-C {clkgen_dly.sym} 3240 3240 0 0 {name=xg27}
-C {lab_pin.sym} 3340 3180 0 1 {name=lxg27_1 lab=vdd}
-C {lab_pin.sym} 3340 3200 0 1 {name=lxg27_2 lab=vss}
-C {lab_pin.sym} 3140 3180 0 0 {name=lxg27_3 lab=g2f}
-C {lab_pin.sym} 3340 3220 0 1 {name=lxg27_4 lab=g2g}
-C {clkgen_inv.sym} 2820 3500 0 0 {name=xg28}
-C {lab_pin.sym} 2920 3440 0 1 {name=lxg28_1 lab=vdd}
-C {lab_pin.sym} 2920 3460 0 1 {name=lxg28_2 lab=vss}
-C {lab_pin.sym} 2720 3440 0 0 {name=lxg28_3 lab=g2g}
-C {lab_pin.sym} 2920 3480 0 1 {name=lxg28_4 lab=f2}
-C {clkgen_inv.sym} 3240 3500 0 0 {name=xg29}
-C {lab_pin.sym} 3340 3440 0 1 {name=lxg29_1 lab=vdd}
-C {lab_pin.sym} 3340 3460 0 1 {name=lxg29_2 lab=vss}
-C {lab_pin.sym} 3140 3440 0 0 {name=lxg29_3 lab=f2}
-C {lab_pin.sym} 3340 3480 0 1 {name=lxg29_4 lab=g2}
-T {chopper gap ends as f2 falls} 3280 3580 0 0 0.18 0.18 {layer=8}
+C {clkgen_inv.sym} 300 2980 0 0 {name=x15}
+C {lab_pin.sym} 400 2920 0 1 {name=l145 lab=vdd}
+C {lab_pin.sym} 400 2940 0 1 {name=l146 lab=vss}
+C {lab_pin.sym} 200 2920 0 0 {name=l147 lab=p2d}
+C {lab_pin.sym} 400 2960 0 1 {name=l148 lab=h2}
+T {taps the real p2d edge} 340 3060 0 0 0.18 0.18 {layer=8}
+C {sg13g2_pr/rppd.sym} 720 2980 0 0 {name=R4 w=0.5e-6 l=96u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 720 2950 0 1 {name=l149 lab=h2}
+C {lab_pin.sym} 720 3010 0 1 {name=l150 lab=g2}
+T {50 kohm gap RC} 760 3020 0 0 0.18 0.18 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 1140 2980 0 0 {name=C4 model=cap_cmim w=9.87e-6 l=9.87e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1140 2950 0 1 {name=l151 lab=g2}
+C {lab_pin.sym} 1140 3010 0 1 {name=l152 lab=vss}
+T {as C1 less the gate of x17, so the gap keeps its length} 1180 3020 0 0 0.18 0.18 {layer=8}
+C {clkgen_inv.sym} 1560 2980 0 0 {name=x16}
+C {lab_pin.sym} 1660 2920 0 1 {name=l153 lab=vdd}
+C {lab_pin.sym} 1660 2940 0 1 {name=l154 lab=vss}
+C {lab_pin.sym} 1460 2920 0 0 {name=l155 lab=g2}
+C {lab_pin.sym} 1660 2960 0 1 {name=l156 lab=f2}
+T {logic load only} 1600 3060 0 0 0.18 0.18 {layer=8}
 T {chopper phases at fs/2} 240 3140 0 0 0.35 0.35 {}
 C {clkgen_nor3.sym} 300 3240 0 0 {name=x17}
 C {lab_pin.sym} 400 3180 0 1 {name=l157 lab=vdd}
@@ -313,10 +280,10 @@ T {high from the p2d fall to the p1 edge, never in rst} 340 3340 0 0 0.18 0.18 {
 T {master latch, open in p2} 240 3400 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 3500 0 0 {name=M10n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 3530 0 1 {name=l163 lab=togb}
-C {lab_pin.sym} 280 3500 0 0 {name=l164 lab=a2}
+C {lab_pin.sym} 280 3500 0 0 {name=l164 lab=p2}
 C {lab_pin.sym} 320 3470 0 1 {name=l165 lab=m}
 C {lab_pin.sym} 320 3500 0 1 {name=l166 lab=vss}
-T {minimum size, on a2, whose edge is sharper than p2} 340 3540 0 0 0.18 0.18 {layer=8}
+T {minimum size, p2 load as before} 340 3540 0 0 0.18 0.18 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 3500 0 0 {name=M10p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 3530 0 1 {name=l167 lab=m}
 C {lab_pin.sym} 700 3500 0 0 {name=l168 lab=a2b}
@@ -343,11 +310,11 @@ C {lab_pin.sym} 320 3760 0 1 {name=l182 lab=vss}
 T {feedback switch, minimum size} 340 3800 0 0 0.18 0.18 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 3760 0 0 {name=M11p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 3790 0 1 {name=l183 lab=m}
-C {lab_pin.sym} 700 3760 0 0 {name=l184 lab=a2}
+C {lab_pin.sym} 700 3760 0 0 {name=l184 lab=p2}
 C {lab_pin.sym} 740 3730 0 1 {name=l185 lab=mf}
 C {lab_pin.sym} 740 3760 0 1 {name=l186 lab=vdd}
 T {as M11n} 760 3800 0 0 0.18 0.18 {layer=8}
-T {The master holds togb from a2 (p2) and the slave takes it in the gap. The two never overlap, so the loop cannot race. Each switch is driven by an inverter or gate output, so no latch node floats.} 240 3880 0 0 0.18 0.18 {layer=8}
+T {The master holds togb from p2 and the slave takes it in the gap. The two never overlap, so the loop cannot race. Each switch is driven by an inverter or gate output, so no latch node floats.} 240 3880 0 0 0.18 0.18 {layer=8}
 T {slave latch, open in the gap} 240 3960 0 0 0.35 0.35 {}
 C {clkgen_inv.sym} 300 4060 0 0 {name=x22}
 C {lab_pin.sym} 400 4000 0 1 {name=l187 lab=vdd}
