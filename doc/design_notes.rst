@@ -1289,3 +1289,199 @@ outside, as by a time-out, would have left make and OpenROAD running. It
 now starts each tool in a process group of its own, and ends that group
 when it stops or receives SIGTERM.
 
+
+12. Whole circuit to the end
+============================
+
+12.1 Delay lines of clkgen as inverter chains
+---------------------------------------------
+
+clkgen's four non-overlap delays are RC lines of an rppd resistor into a
+cap_cmim, and each ends in an inverter that sees a ramp of 2.7 or 7.5 ns time
+constant. The whole-circuit stops of 6.15 and 6.17 came as such a ramp
+crossed an inverter threshold, and at comparator_decide's operating point
+the kit's r3_cmc model warned of voltages beyond its vmax on one of them. A
+version with no poly resistor in clkgen was drawn in commit 3143b1a. Each RC
+line is a
+chain of long-channel inverters (clkgen_dly, 0.3/0.9 um NMOS and 1/0.9 um
+PMOS, loaded only by the next stage), whose 10 to 90% edges stay under
+0.9 ns at every corner, with 0.45 ns a stage at tt and 0.71 ns at ss_hot.
+Three stages make each bottom-plate delay, three and an inverter the p1d
+gap, and seven and two inverters the p2d gap. Short-channel inverters end
+the gap chains, so the NOR gates see sharp edges. The p1d and p2d drivers are
+twice as wide, because those phases clock the chains, and the divider's
+master is clocked from a2 in place of p2.
+
+The first version had five, six, five and ten stages. It met every gap row,
+but its chains kept the solver at steps of about 35 ps for most of the
+first 12 ns after each clk edge, and a 20 us slice of modulator_tt at tt
+took 790 accepted points a cycle against 645 with the RC lines, with 134
+MOS devices in clkgen against 92. Commit 3143b1a has 118. In
+the same slice, run by hand with ngspice, it took 696 points a cycle and
+65,742 Newton iterations against 62,789 with the RC lines, and with 287
+MOS devices in the whole circuit against 261 that comes to about 1.15
+times the device evaluations of the landed circuit.
+
+comparator_decide gave the figures below on the chain version, from
+``signoff sim`` of the bench at each corner (schematic, commit 3143b1a,
+``--samples 0``). slowest_edge_ns is the figure of 12.2.
+
+| Corner         | t_decide_ns | gap_ns | decide_margin_ns | chopper_nonoverlap_ns | slowest_edge_ns | clkgen_uw |
+|----------------|-------------|--------|------------------|-----------------------|-----------------|-----------|
+| tt             | 1.211       | 3.736  | 2.525            | 2.759                 | 0.670           | 3.90      |
+| ss_hot         | 1.998       | 5.962  | 3.964            | 4.383                 | 0.956           | 3.17      |
+| ss_cold        | 2.272       | 4.396  | 2.124            | 2.831                 | 0.827           | 3.12      |
+| ff_cold        | 0.764       | 2.550  | 1.786            | 1.917                 | 0.503           | 4.87      |
+| ff_hot_low     | 1.183       | 4.660  | 3.478            | 3.699                 | 0.929           | 3.92      |
+| ss_hot_bcs_res | 1.998       | 5.962  | 3.964            | 4.383                 | 0.956           | 3.17      |
+| ss_cold_bcs    | 2.267       | 4.395  | 2.128            | 2.831                 | 0.826           | 3.12      |
+| ff_cold_wcs    | 0.766       | 2.551  | 1.785            | 1.917                 | 0.503           | 4.87      |
+
+latch_errors and chopper_errors were 0 at all eight. The version is not
+landed, for the reason in 12.3, and clkgen keeps its RC lines.
+
+12.2 Slowest logic edge
+-----------------------
+
+On the chain version comparator_decide prints slowest_edge_ns, the slowest
+10 to 90% edge over four cycles on every logic node of clkgen and of the
+comparator's latch, with a row of at most 1 ns. The StrongARM's regenerating
+outputs and the phases that drive only switch gates (p1, p1x, p1y, ch, chb)
+are left out. A first measure counted from the first 10% crossing, and read
+partial glitches of the divider's latch nodes (m, mf) as edges of 500 ns. A
+second took the last 10% crossing before the 50% one with ngspice's
+``rise=last`` between ``from`` and ``to``, which failed with 'out of
+interval' on some edges of mf at ss_cold and left 10 ns. The measure now
+searches from 3 ns before each 50% crossing, so an edge slower than that
+reads at least 3 ns. The row comes to aucratio.toml with the chain version,
+and crossings/crossings.toml then needs the same may_fail list for
+comparator_decide (middle, edge_start, edge_stop).
+
+12.3 Stop census on the chain version
+-------------------------------------
+
+The fifteen whole-circuit runs were made once with the chain version
+(schematic, commit 3143b1a): ``signoff sim`` of modulator_tt at tt, of
+modulator_dc at the four corners, of modulator_tt at the four crossings from
+crossings/crossings.toml, and of modulator_powerup (two samples at ss_cold).
+They ran side by side with other simulations, 15 to 20 processes on 8
+cores, so the CPU times, read from each process's own counters every 10 s,
+run above those of a run alone.
+
+| Run                        | Ended                    | Figure                       | CPU (s) |
+|----------------------------|--------------------------|------------------------------|---------|
+| modulator_tt, tt           | end, 293 us              | error 0.000000, 125.25 uW    | 1356    |
+| modulator_dc, tt           | both halves to the end   | diff 1.000000                | 1367, 1366 |
+| modulator_dc, ss_hot       | both halves to the end   | diff 1.000000                | 1318, 1314 |
+| modulator_dc, ss_cold      | B = +0.5 to the end, B = -0.5 stopped at 111.5 us | not measured | 1393, 559 |
+| modulator_dc, ff_cold      | both halves to the end   | diff 1.000000                | 1429, 1421 |
+| modulator_tt, ff_hot_low   | stopped at 41.5 us       | not measured                 | 194     |
+| modulator_tt, ss_hot_bcs_res | end                    | error 0.000000, 170.6 uW     | 1294    |
+| modulator_tt, ss_cold_bcs  | end                      | error 0.000000, 90.3 uW      | 1391    |
+| modulator_tt, ff_cold_wcs  | end                      | error +0.000121, 105.7 uW    | 1433    |
+| modulator_powerup, sample 1 | stopped at 121.5 us     | not measured                 | 561     |
+| modulator_powerup, sample 2 | end, 330 us             | error -0.000121              | 1494    |
+
+Twelve of the fifteen runs reached their end, about 3,500 clock cycles in
+all, and the three stops came after 41, 111 and 121 cycles of their runs.
+modulator_tt at tt, which stops at 134 us with the RC lines, ran through,
+but the ss_cold B = -0.5 half of modulator_dc, which runs through with the
+RC lines, stopped, so the chain version would lose dc_gain_every_corner.
+
+12.4 Every node NaN at the start of a clk rise
+----------------------------------------------
+
+The three stops of 12.3 came at 41.5, 111.5 and 121.5 us, at the start of a
+rising edge of clk, where the pulse source has a breakpoint. Each was run
+again by hand with ngspice from its run folder, with every node saved from
+0.3 us before the stop, and each stopped at the same time. The last
+accepted points were 10 ns apart, the p2 phase was quiet, and the only nodes
+moving were floating stack nodes drifting by leakage at 0.1 to 0.4 mV a step
+(x8.mid of clkgen's p1y gate at ff_hot_low, x20.mid of the ch gate and the
+StrongARM's tail in reset at ss_cold). With ``set ngdebug`` the ff_hot_low
+run printed 'node clk is nan' at each try of the step after the breakpoint,
+down to a step of 1.25e-20 s. So the step fails because the Newton
+solution is NaN at any step size, and the node ngspice names (rst or clk) is
+only the first in its list.
+
+These runs narrowed it down, each of the ff_hot_low deck to 42 us unless
+noted:
+
+| Change                                                     | Result                  |
+|------------------------------------------------------------|-------------------------|
+| itl4 = 100                                                 | stopped at 41.5 us      |
+| r3_cmc rebuilt with OpenVAF from the kit's source          | stopped at 41.5 us      |
+| the same with a warning on any NaN in its static currents  | stopped, no warning     |
+| psp103 rebuilt with OpenVAF from the kit's source          | ran through             |
+| bias cell's or vcmx arms' poly resistors as plain ones     | ran through             |
+| no rshunt                                                  | ran through             |
+| clk from a tanh-shaped 1 ns edge with no breakpoint (three decks) | ff_hot_low through; ss_cold stopped at 2.494 and 12.496 us, again just before a clk rise |
+
+The rebuilt r3_cmc reproduces the run bit for bit and its currents stay
+finite, so the NaN does not come from the poly resistors' static model. The
+rebuilt psp103 does not reproduce the kit's library bit for bit (the files
+differ in size), so the MOS model could not be checked the same way. Every
+change that alters the arithmetic moves the stops, and a source without a
+breakpoint moved them earlier, still just before a clk rise. The element that
+produces the NaN is not found, and the chain version stays in commit 3143b1a
+of the history.
+The diagnostics were plain resistors, a changed source and rebuilt models,
+never a proposed fix.
+
+A faster case came from the clean-clone run on commit 64b9ce1: int1_loop's
+ss_hot sample 26 stops at its initial time point, and by hand with
+``set ngdebug`` it printed 'node p1 is nan' during gmin stepping within 6 s.
+With the rebuilt psp103 and r3_cmc, each warning on any NaN in its static
+currents, its charges and psp103's induced gate noise terms, the same NaN
+came during gmin stepping and no model warned. So the NaN does not sit in
+those values, and the models' derivatives, which cannot be checked from
+Verilog-A, remain.
+
+ngspice's OSDI load passes the last Newton iterate to the models as the
+previous solution in every mode, and its transient loop does not restore
+that iterate when a step fails. Once an iterate is NaN, every retry of the
+step then starts from NaN, which would give the failure at every step size
+seen above. This rests on reading ngspice's source, and no run has shown
+it. It explains neither the first NaN nor why it comes at the start of a
+clk rise.
+
+12.5 Block benches started from a metastable latch
+--------------------------------------------------
+
+The comparator's NOR latch loads every int1 bench and is bistable at their
+operating point. Gmin and source stepping left it metastable in every
+nominal int1_loop run despite the bench's .nodeset (q = qb = 0.65 V at tt),
+and from a cold start the Newton iterates diverged to NaN in some mismatch
+samples, with the r3_cmc vmax warnings as a symptom. The same NaN came with
+plain resistors in their place. benches/include/int1_load.inc now ties q high
+and qb low with 1 mS for the operating point and fades the tie at 2 to 3 ns,
+before cmp rises. All 60 int1_settle samples run since (worst 349.8 ns at
+ss_cold), and so do the four int1_loop samples that stopped in the
+clean-clone run on commit ab39529 (75.21, 75.97, 57.52 and 57.20 dB). Three
+other int1_loop samples still stop (ss_cold 8 at the operating point,
+ss_cold 13 and ss_hot 26 at the first step), and any change of the start
+only moves which two to five percent of the samples stop. These are
+``signoff sim`` runs of the benches, with 30 samples at ss_hot and ss_cold.
+
+Holds of 1 H in place of 1e9 H during the transient stopped six int1_loop
+samples 1 to 3 ns after p2 rose, on a hold's inner node, which has no
+capacitance and followed every edge through the 0.1 ns of 1 H and 1e10 ohm.
+The holds stay at 1e9 H.
+
+12.6 Shorter block benches
+--------------------------
+
+A mismatch sample now runs only what sets its row. The kit gives every
+device a threshold shift only in its mismatch libraries, so a deck that
+reads a nonzero delvto on the bias cell's xmn1 runs as a sample. An
+int1_loop sample reads gain_db alone, in p2 at the three presets in both
+chopper states, and sweeps AC only to 10 kHz. An int1_settle sample stops
+after the cycle 4 step, which set t_ns in all 60 samples by 4.4 ns or more.
+bias_start reads first at 16 us, and int1_reset releases rst after cycle 2
+and reads 32 cycles later, as before. The row figures at the four corners
+moved by under 1% of their margins, except int1_loop's out_cm_err_mv at
+ss_hot (-10.247 to -10.054 mV, 2% of the margin), because the latch now
+starts resolved. One run's user CPU fell from 25.3 to 20.7 s for an
+int1_loop sample at ss_hot, from 14 to 15 s to 9 to 10 s for an int1_settle
+sample, from 40 to 51 s to 24 to 28 s for bias_start and from 47 to 56 s to
+40 to 50 s for int1_reset, measured side by side with other simulations.

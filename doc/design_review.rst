@@ -333,6 +333,125 @@ The state of each of these findings is given below.
      - The plan's figure is corrected, and the stretch row comes with the
        model.
 
+Findings D1 to D6 come from a reading of the drawn integrator1 and the
+whole circuit, and E1 to E5 from a reading of the plan for the work after
+them. The table gives the case, its severity, the fix and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The whole circuit stopped on a time step too small about once in 100
+       cycles, where clkgen's RC delay nodes ramp into inverter thresholds,
+       and some block-bench samples stopped at their operating point.
+     - blocker
+     - The block benches tie the comparator latch for the operating point.
+       A clkgen with inverter-chain delays and no logic edge slower than
+       1 ns is in commit 3143b1a of the history, not landed.
+     - The stop census of design notes 12.3 and 12.4, int1_settle and
+       int1_loop under mismatch, and the pending rows clkgen_mos_delays,
+       crossings, powerup_run, dc_code_typical and power.
+   * - D2
+     - integrator1.toml lists the settling bench's loads as cells with no
+       layout, so its row stands open on a 'tool:' reason that is not true.
+     - major
+     - Not yet worked.
+     - The pending row int1_settling_drawn.
+   * - D3
+     - The schematic does not predict the extracted integrator1 (phase
+       margin 63.8 deg at ss_hot, settling 404.0 ns in one ss_cold sample).
+     - major
+     - Not yet worked.
+     - The pending row integrator1_layout.
+   * - D4
+     - The output chopper joins the fold nodes over the whole gap while the
+       block benches' chopper phases hold both low for 1.5 ns.
+     - major
+     - Not yet worked.
+     - Nothing yet.
+   * - D5
+     - No bench measures the part of the code that scales with 1/(X + Y)
+       away from tt.
+     - minor
+     - Not yet worked.
+     - Nothing yet.
+   * - D6
+     - CI took 106 minutes and 660 CPU minutes, 496 of them in modulator_dc.
+     - major
+     - Mismatch samples of int1_loop and int1_settle run only what sets
+       their rows, and bias_start and int1_reset are shorter.
+     - The README's CPU table and the pending row ci_budget.
+   * - E1
+     - With every whole-circuit run going to its end, CI could not land on a
+       2-core machine.
+     - blocker
+     - The allowances of 700 s a whole-circuit run, 50 CPU minutes for the
+       block benches and 30 for the rest.
+     - The README's CPU table against the allowances, and ci_budget.
+   * - E2
+     - The proof of D1 would be made on a circuit that the drawn-block work
+       then changes.
+     - major
+     - The census is repeated on the final extracted design.
+     - The pending rows crossings and powerup_run.
+   * - E3
+     - A model fault aimed at model_agreement cannot be caught.
+     - major
+     - Not yet worked.
+     - The pending row fault_model.
+   * - E4
+     - Nothing shows that the chopper works.
+     - major
+     - Not yet worked.
+     - Nothing yet.
+   * - E5
+     - Fifteen clean runs cannot show a looser step control safe.
+     - minor
+     - The default step control is kept, and the census is a regression
+       check after every circuit change.
+     - Design notes 12.3, and the slowest-edge row that comes with the
+       inverter-chain clkgen.
+
+The state of each of these findings is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 70
+
+   * - Id
+     - State
+     - Reason
+   * - D1
+     - still open, listed
+     - The block benches' start is mended for int1_settle, but three
+       int1_loop samples still stop. With inverter chains in clkgen, 12 of
+       the 15 whole-circuit runs reached their end and three ended with
+       every node NaN at a rising edge of clk, whose source is not found.
+   * - D2 to D5
+     - not yet worked
+     - They belong to the work on the extracted integrator1.
+   * - D6
+     - still open, listed
+     - The block benches are shorter, but CI still exceeds 200 CPU minutes.
+   * - E1
+     - still open, listed
+     - As D6. No whole-circuit run is under 700 s.
+   * - E2
+     - open
+     - The census on the final design is not made yet.
+   * - E3, E4
+     - not yet worked
+     - They belong to the model and the extracted integrator1.
+   * - E5
+     - fixed
+     - No option was changed, and the census is kept as a check.
+
 2. Checked and found sound
 ==========================
 

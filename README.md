@@ -70,12 +70,11 @@ every 256 clocks.
 
 Except where a note says otherwise, every figure below comes from one
 clean-clone run of `.ci/run` (`signoff run` on both configurations) on commit
-ab39529, on the schematic netlists with estimated wire loads, except the
+64b9ce1, on the schematic netlists with estimated wire loads, except the
 drawn integrator1's figures, which are from its extracted netlist. Both
 configurations ended SIGNOFF OPEN, with every failure on the pending list.
-The schematic netlists are the same as in the run on commit 887de86, and
-every analog figure came out the same. Only signoff/pending, this README, the
-design review and the design notes changed after commit ab39529.
+Only the README, the design review and the design notes changed after
+commit 64b9ce1.
 
 ### 3.1 Locked rows on the block benches
 
@@ -85,7 +84,7 @@ corner.
 | Row                    | Figure                 | Limit     | tt    | ss_hot | ss_cold | ff_cold |
 |------------------------|------------------------|-----------|-------|--------|---------|---------|
 | int1_loop_gain         | int1_loop.gain_db      | >= 54 dB  | 70.9  | 58.0   | 76.1    | 72.1    |
-| int1_settling          | int1_settle.t_ns       | <= 400 ns | 241.3 | 318.6  | 317.7   | 176.5   |
+| int1_settling          | int1_settle.t_ns       | <= 400 ns | 241.3 | 318.6  | 317.6   | 176.5   |
 | int1_dm_phase_margin   | int1_loop.pm_deg       | >= 60 deg | 86.8  | 82.0   | 89.2    | 83.7    |
 | int1_cmfb_phase_margin | int1_loop.cmfb_pm_deg  | >= 45 deg | 88.0  | 90.1   | 87.4    | 85.6    |
 | int2_dm_phase_margin   | int2_loop.pm_deg       | >= 60 deg | 82.5  | 84.3   | 84.4    | 81.0    |
@@ -96,22 +95,15 @@ The mismatch rows use 30 fixed-seed samples at each listed corner.
 
 | Row                     | Corners         | Limit     | Worst sample                                   |
 |-------------------------|-----------------|-----------|------------------------------------------------|
-| int1_offset             | tt              | ± 0.02 B  | 0.0046 (0.0114 at X + Y = 0.2 V, no row)       |
-| int1_settling_mismatch  | ss_hot, ss_cold | <= 400 ns | 332.2 ns (ss_hot), 349.8 ns (ss_cold) in 58 samples; 2 samples stopped (pending) |
-| int1_loop_gain_mismatch | ss_hot, ss_cold | >= 54 dB  | 55.3 dB (ss_hot), 75.6 dB (ss_cold) in 56 samples; 4 samples stopped (pending) |
+| int1_offset             | tt              | ± 0.02 B  | 0.0046                                         |
+| int1_settling_mismatch  | ss_hot, ss_cold | <= 400 ns | 332.2 ns (ss_hot), 349.8 ns (ss_cold), all 60 samples |
+| int1_loop_gain_mismatch | ss_hot, ss_cold | >= 54 dB  | 55.3 dB (ss_hot), 75.2 dB (ss_cold) in 57 samples; ss_cold 8 and 13 and ss_hot 26 stopped (pending) |
 
 The drawn integrator1 (signoff/integrator1.toml) passes KLayout DRC, LVS and
 the pex check, which matches the project's own extraction (`make pex`, 3477 fF
-of wiring) against the layout. That netlist, loaded by the schematics of
-integrator2, ffsum and the comparator on the bias cell, settles in 192.3,
-320.2, 368.7 and 196.5 ns (tt, ss_hot, ss_cold, ff_cold). signoff fails
-that row because the loads have no layout (pending, 'tool:').
-
-aucratio.toml itself still simulates the schematic. With integrator1's
-layout key in place, `signoff sim` runs on commit 0faed0a met every int1 row
-at the four corners on the extracted netlist, but int1_settle took 404.0 ns
-in one ss_cold mismatch sample, and two modulator_dc halves stopped on a
-time step too small, so the switch was not made (design notes 8.18).
+of wiring) against the layout. signoff fails its settling row because the
+bench's loads have no layout (pending, 'tool:'). aucratio.toml still
+simulates the schematic integrator1 (design notes 8.18).
 
 ### 3.2 Project rows
 
@@ -120,12 +112,12 @@ and the chopper phases.
 
 | Row                        | Figure                                  | Limit       | tt      | ss_hot  | ss_cold | ff_cold |
 |----------------------------|-----------------------------------------|-------------|---------|---------|---------|---------|
-| int1_loop_opp_out_cm       | int1_loop.out_cm_err_mv                 | ± 20 mV     | -7.0    | -10.2   | -6.7    | -4.8    |
-| int1_loop_opp_in_cm        | int1_loop.in_cm_err_mv                  | ± 20 mV     | 7.3     | 4.6     | 5.1     | 10.9    |
-| int1_loop_opp_hold         | int1_loop.inner_err_mv                  | <= 20 mV    | 0.8     | 3.3     | 8.2     | 4.4     |
-| int1_loop_hold_current     | int1_loop.hold_current_na               | <= 100 nA   | 23.3    | 15.2    | 15.7    | 32.2    |
+| int1_loop_opp_out_cm       | int1_loop.out_cm_err_mv                 | ± 20 mV     | -6.9    | -10.1   | -6.7    | -4.8    |
+| int1_loop_opp_in_cm        | int1_loop.in_cm_err_mv                  | ± 20 mV     | 7.3     | 4.5     | 5.0     | 10.8    |
+| int1_loop_opp_hold         | int1_loop.inner_err_mv                  | <= 20 mV    | 0.8     | 3.2     | 8.2     | 4.3     |
+| int1_loop_hold_current     | int1_loop.hold_current_na               | <= 100 nA   | 23.4    | 15.0    | 15.8    | 32.2    |
 | int1_noise_chopped         | int1_noise.inband_chopped_v2 (1e-11 V^2)| <= 16       | 10.8    | 14.1    | 8.2     | 8.6     |
-| int1_reset_cm              | int1_reset.in_cm_err_mv                 | ± 20 mV     | 3.2     | 2.8     | 3.8     | 3.6     |
+| int1_reset_cm              | int1_reset.in_cm_err_mv                 | ± 20 mV     | 3.2     | 2.9     | 3.8     | 3.7     |
 | int1_reset_tail            | int1_reset.tail_vsd                     | >= 0.1 V    | 0.559   | 0.477   | 0.405   | 0.669   |
 | int1_sample_ratio          | int1_sample.ratio_error                 | ± 0.005     | -0.0009 | -0.0015 | -0.0006 | -0.0010 |
 | int2_loop_opp_out_cm       | int2_loop.out_cm_err_mv                 | ± 20 mV     | 12.1    | -2.6    | 12.3    | 16.9    |
@@ -159,15 +151,13 @@ the dc_gain_every_corner limits of 0.995 to 1.005, is given below.
 | ff_cold | 0.499879         | -0.499879        | 0.999758   |
 
 modulator_tt (B = +0.25, X + Y = 0.2 V) stopped on a time step too small at
-134 us at tt, so dc_code_typical and power are not measured and stand on the
-pending list. The mean supply power up to the stop was 126.1 uW. In a
-separate run of the same deck on the integrator1 of before design notes 6.11
-to 6.13, the code came within +0.000242 of B and the power was 125.1 uW.
-The stops come within a few nanoseconds of a clock edge, and their cause is
-open (design notes 6.15 and 6.17). On the extracted integrator1
-(``signoff sim`` on commit 0faed0a, design notes 8.18) modulator_tt ran
-through with an error of -0.000484 and 126.7 uW, while two modulator_dc
-halves stopped.
+134.0 us at tt, so dc_code_typical and power are not measured and stand on
+the pending list. The stop comes where one of clkgen's RC delay nodes ramps
+into an inverter's threshold. The clkgen with inverter-chain delays of
+commit 3143b1a converts at tt with an error of 0.000000 and 125.25 uW
+(``signoff sim`` on that commit), but it stopped three of fifteen
+whole-circuit runs, one of them a modulator_dc half, so it is not landed
+(design notes 12).
 
 ### 3.4 Decimator
 
@@ -242,45 +232,38 @@ The repository holds the following.
 
 ## 6. Simulation time
 
-The clean-clone run of `.ci/run` named in section 3 took 106.3 minutes on
-8 cores, against the budget of 40 minutes and 200 CPU minutes. For its first
-40 minutes it shared the machine with other simulations, so its wall time
-runs above that of a run alone (83.9 minutes on commit 887de86). Its
-simulations took 660 CPU minutes, read from the processor time of the two
-`signoff run` processes and the processes they waited for (656 minutes for
-aucratio.toml and 4 for integrator1.toml). The table gives each bench's run
-time, summed over its runs, from the file times of its run folders. Each run
-is one single-threaded process, and modulator_dc runs its two halves as two
-processes side by side, so its minutes are summed over both halves. With
-more processes than cores for most of the run, these minutes run above the
-CPU time.
+The clean-clone run of `.ci/run` named in section 3 took 32.8 minutes on
+8 cores and 244 CPU minutes (the user and system time of the run and the
+processes it waited for), against a budget of 40 minutes and 200 CPU
+minutes. The machine ran two low-priority simulations beside it. The table
+gives each part's CPU against its allowance. The CPU of each ngspice run was
+read from its own process counters every 2 to 10 s, so a run shorter than
+that can read low, and the last row is the rest of the 244 minutes (the
+layout, the extraction, the decimator flow, the tests and the simulations'
+start-up).
 
-| Bench                          | Runs | Minutes | Minutes a run |
-|--------------------------------|------|---------|---------------|
-| modulator_dc (two halves each) | 4    | 496.2   | 124.1         |
-| int1_loop                      | 64   | 205.6   | 3.21          |
-| int1_settle                    | 64   | 80.8    | 1.26          |
-| comparator_decide              | 34   | 49.8    | 1.46          |
-| modulator_tt (stopped at 134 us) | 1  | 33.5    | 33.5          |
-| int1_offset                    | 30   | 21.1    | 0.70          |
-| bias_start                     | 4    | 12.9    | 3.22          |
-| int1_reset                     | 4    | 12.7    | 3.18          |
-| decimator_flow                 | 1    | 9.2     | 9.24          |
-| int1_sample                    | 4    | 5.0     | 1.24          |
-| int1_settle (integrator1.toml) | 4    | 2.9     | 0.72          |
-| int1_noise                     | 4    | 2.6     | 0.66          |
-| int2_loop                      | 4    | 2.3     | 0.57          |
-| decimator_bench                | 1    | 0.0     | 0.03          |
-| decimator_reset                | 1    | 0.0     | 0.01          |
-| All                            | 224  | 934.6   |               |
+| Part                               | Runs | CPU minutes | Allowance                 |
+|------------------------------------|------|-------------|---------------------------|
+| modulator_dc (two halves a corner) | 8    | 160.2       | 8 runs at 11.7 (700 s)    |
+| modulator_tt (stopped at 134 us)   | 1    | 9.3         | 11.7 (700 s)              |
+| int1_loop                          | 64   | 19.0        |                           |
+| comparator_decide                  | 34   | 12.3        |                           |
+| int1_settle                        | 64   | 6.6         |                           |
+| int1_offset                        | 30   | 5.3         |                           |
+| int1_reset                         | 4    | 3.6         |                           |
+| bias_start                         | 4    | 1.6         |                           |
+| int1_sample                        | 4    | 1.3         |                           |
+| int2_loop                          | 4    | 0.8         |                           |
+| int1_noise                         | 4    | 0.7         |                           |
+| All block benches                  | 212  | 51.2        | 50                        |
+| int1_settle (integrator1.toml)     | 4    | 1.3         |                           |
+| comparator fault, four corners     | 4    | 1.6         |                           |
+| Build, layout, flow, rest          |      | about 20    | 30, with the two rows above |
+| All                                |      | 244         | 200                       |
 
-The whole circuit runs to the end of its 293 us in most runs, and each half
-of modulator_dc then costs about 45 to 50 CPU minutes. In a 16 us slice at
-tt, run by hand with ngspice from the deck of modulator_tt on the schematic
-of commit 3fa699e, the circuit accepted about
-640 time points a clock cycle. About 100 of them come from the 10 ns step
-limit in the quiet part of each phase, and about 530 fall in the first 25 ns
-after each edge of clk, at steps of 2 to 30 ps through the sequential edges
-of the clock generator, the comparator and the BS buffer. With 9
-whole-circuit runs of 293 cycles, the whole-circuit benches alone exceed the
-200-minute budget, so it is not met and stands on the pending list.
+A whole-circuit run of 293 cycles costs about 1,200 s of CPU, 4.1 s a
+cycle, against its allowance of 700 s, so the whole-circuit benches alone
+exceed the budget and ci_budget stands on the pending list. The block
+benches' mismatch samples run only what sets their rows (design notes
+12.6). The clean-clone run on commit ab39529, before those cuts, took 106.3
+minutes and 660 CPU minutes on a machine shared with other simulations.
