@@ -1485,3 +1485,22 @@ starts resolved. One run's user CPU fell from 25.3 to 20.7 s for an
 int1_loop sample at ss_hot, from 14 to 15 s to 9 to 10 s for an int1_settle
 sample, from 40 to 51 s to 24 to 28 s for bias_start and from 47 to 56 s to
 40 to 50 s for int1_reset, measured side by side with other simulations.
+
+12.7 Block benches at the crossings
+-----------------------------------
+
+The shortest bench of each block was run once more at the four crossings on
+commit 932bcc1, with the shorter bias_start and the latch tie of 12.5
+(``signoff sim crossings/crossings.toml int1_settle int2_loop
+comparator_decide bias_start --samples 0``, schematic). Every figure with a
+row is met, and the figures are those of 7.3 to the digits shown there.
+
+| Figure                             | ff_hot_low | ss_hot_bcs_res | ss_cold_bcs | ff_cold_wcs |
+|------------------------------------|------------|----------------|-------------|-------------|
+| int1_settle.t_ns                   | 246.8      | 274.6          | 204.7       | 265.8       |
+| int2_loop.pm_deg                   | 82.2       | 84.5           | 82.8        | 82.6        |
+| int2_loop.cmfb_pm_deg              | 70.8       | 68.8           | 69.3        | 70.2        |
+| bias_start.t_us                    | 7.97       | 8.36           | 8.71        | 8.40        |
+| comparator_decide.latch_errors     | 0          | 0              | 0           | 0           |
+| comparator_decide.chopper_errors   | 0          | 0              | 0           | 0           |
+| comparator_decide.decide_margin_ns | 6.30       | 6.08           | 5.03        | 7.21        |
