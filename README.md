@@ -152,10 +152,12 @@ the dc_gain_every_corner limits of 0.995 to 1.005, is given below.
 
 modulator_tt (B = +0.25, X + Y = 0.2 V) stopped on a time step too small at
 134.0 us at tt, so dc_code_typical and power are not measured and stand on
-the pending list. The stop comes where one of clkgen's RC delay nodes ramps
-into an inverter's threshold. The clkgen with inverter-chain delays of
-commit 3143b1a converts at tt with an error of 0.000000 and 125.25 uW
-(``signoff sim`` on that commit), but it stopped three of fifteen
+the pending list. The stop comes 9 ns after a fall of clk, where the one
+stop read with every node saved had one of clkgen's RC delay nodes ramping
+into an inverter's threshold (design notes 6.17). The clkgen with
+inverter-chain delays of commit 3143b1a converts at tt with an error of
+0.000000 and 125.25 uW (``signoff sim`` on that commit), but it stopped
+three of fifteen
 whole-circuit runs, one of them a modulator_dc half, so it is not landed
 (design notes 12).
 
