@@ -1437,6 +1437,11 @@ came during gmin stepping and no model warned. So the NaN does not sit in
 those values, and the models' derivatives, which cannot be checked from
 Verilog-A, remain.
 
+The ss_cold decks of the modulator_dc half and the power-up sample were also
+run for 293 us with the rebuilt psp103 with its warnings and the kit's
+r3_cmc. Both ran through and no model warned, which again only shows that a
+change of the arithmetic moves the stops.
+
 ngspice's OSDI load passes the last Newton iterate to the models as the
 previous solution in every mode, and its transient loop does not restore
 that iterate when a step fails. Once an iterate is NaN, every retry of the
