@@ -1467,6 +1467,9 @@ other int1_loop samples still stop (ss_cold 8 at the operating point,
 ss_cold 13 and ss_hot 26 at the first step), and any change of the start
 only moves which two to five percent of the samples stop. These are
 ``signoff sim`` runs of the benches, with 30 samples at ss_hot and ss_cold.
+The three were rerun by hand from the clean-clone run on commit 64b9ce1 with
+``set ngdebug``, and each printed 'node p1 is nan' before it stopped (p1 is
+the first node of the deck), as the whole-circuit stops of 12.4 did.
 
 Holds of 1 H in place of 1e9 H during the transient stopped six int1_loop
 samples 1 to 3 ns after p2 rose, on a hold's inner node, which has no
