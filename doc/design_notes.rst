@@ -1305,7 +1305,8 @@ version with no poly resistor in clkgen was drawn in commit 3143b1a. Each RC
 line is a
 chain of long-channel inverters (clkgen_dly, 0.3/0.9 um NMOS and 1/0.9 um
 PMOS, loaded only by the next stage), whose 10 to 90% edges stay under
-0.9 ns at every corner, with 0.45 ns a stage at tt and 0.71 ns at ss_hot.
+0.9 ns at every corner, with 0.45 ns a stage at tt and 0.71 ns at ss_hot
+(a chain of six stages alone, run by hand with ngspice at each corner).
 Three stages make each bottom-plate delay, three and an inverter the p1d
 gap, and seven and two inverters the p2d gap. Short-channel inverters end
 the gap chains, so the NOR gates see sharp edges. The p1d and p2d drivers are
