@@ -73,8 +73,10 @@ clean-clone run of `.ci/run` (`signoff run` on both configurations) on commit
 64b9ce1, on the schematic netlists with estimated wire loads, except the
 drawn integrator1's figures, which are from its extracted netlist. Both
 configurations ended SIGNOFF OPEN, with every failure on the pending list.
-Only the README, the design review and the design notes changed after
-commit 64b9ce1.
+Only the README, the design review, the design notes and pending reasons
+changed after commit 64b9ce1. A second clean-clone run on commit 13a178e,
+alone on the machine, gave the same figures, exit 0 and SIGNOFF OPEN for
+both configurations in 32.3 minutes and 244 CPU minutes.
 
 ### 3.1 Locked rows on the block benches
 
