@@ -70,8 +70,10 @@ every 256 clocks.
 
 Except where a note says otherwise, every figure below comes from one
 clean-clone run of `.ci/run` (`signoff run` on both configurations) on commit
-64b9ce1, on the schematic netlists with estimated wire loads, except the
-drawn integrator1's figures, which are from its extracted netlist. Both
+64b9ce1, on the schematic netlists with estimated wire loads. aucratio.toml
+simulates the schematic integrator1, so the int1 rows below are schematic
+figures; the specification asks for them on the extracted layout, and 3.1
+gives what the extraction reached. Both
 configurations ended SIGNOFF OPEN, with every failure on the pending list.
 Only the README, the design review, the design notes and pending reasons
 changed after commit 64b9ce1. A second clean-clone run on commit 13a178e,
@@ -93,12 +95,17 @@ corner.
 | int2_cmfb_phase_margin | int2_loop.cmfb_pm_deg  | >= 45 deg | 70.1  | 70.0   | 69.6    | 70.0    |
 | bias_startup           | bias_start.t_us        | <= 30 us  | 8.32  | 8.24   | 8.74    | 8.36    |
 
+On integrator1's extracted netlist (`signoff sim` on commit 0faed0a,
+design notes 8.18) the differential phase margin was 75.6, 63.8, 78.8 and
+76.0 deg and the settling time 192.3, 320.2, 368.7 and 196.5 ns (tt, ss_hot,
+ss_cold, ff_cold), against the schematic's figures in the table.
+
 The mismatch rows use 30 fixed-seed samples at each listed corner.
 
 | Row                     | Corners         | Limit     | Worst sample                                   |
 |-------------------------|-----------------|-----------|------------------------------------------------|
 | int1_offset             | tt              | ± 0.02 B  | 0.0046                                         |
-| int1_settling_mismatch  | ss_hot, ss_cold | <= 400 ns | 332.2 ns (ss_hot), 349.8 ns (ss_cold), all 60 samples |
+| int1_settling_mismatch  | ss_hot, ss_cold | <= 400 ns | 332.2 ns (ss_hot), 349.8 ns (ss_cold), all 60 samples on the schematic; fails on the extracted layout at ss_cold (sample 28, 404.0 ns, design notes 8.18) |
 | int1_loop_gain_mismatch | ss_hot, ss_cold | >= 54 dB  | 55.3 dB (ss_hot), 75.2 dB (ss_cold) in 57 samples; ss_cold 8 and 13 and ss_hot 26 stopped (pending) |
 
 The drawn integrator1 (signoff/integrator1.toml) passes KLayout DRC, LVS and
@@ -141,9 +148,17 @@ and int1_noise prints what they leave out.
 
 ### 3.3 Whole circuit
 
-All eight halves of modulator_dc ran through. The difference of the
-triangular-weighted means at B = +0.5 and -0.5 (X + Y = 0.4 V), against
-the dc_gain_every_corner limits of 0.995 to 1.005, is given below.
+All eight halves of modulator_dc ran through. They ran on the schematic
+integrator1 with the deck's `.option rshunt=1e12` (1e12 ohm from every node
+to ground). Without that option, on the schematic, both ss_cold halves
+stopped on a time step too small, at 95.0 us (B = -0.5) and 104.0 us
+(B = +0.5) (`signoff sim` on commit ca1ac33 with the option line removed),
+and on the extracted integrator1 with the option the halves at ss_hot
+(B = +0.5) and tt (B = -0.5) stopped the same way at 143.0 and 240.0 us
+(design notes 8.18, pending row integrator1_layout), so dc_gain_every_corner
+is shown on the schematic alone. The difference of the triangular-weighted
+means at B = +0.5 and -0.5 (X + Y = 0.4 V), against the
+dc_gain_every_corner limits of 0.995 to 1.005, is given below.
 
 | Corner  | Mean at B = +0.5 | Mean at B = -0.5 | Difference |
 |---------|------------------|------------------|------------|
@@ -158,10 +173,9 @@ the pending list. The stop comes 9 ns after a fall of clk, where the one
 stop read with every node saved had one of clkgen's RC delay nodes ramping
 into an inverter's threshold (design notes 6.17). The clkgen with
 inverter-chain delays of commit 3143b1a converts at tt with an error of
-0.000000 and 125.25 uW (``signoff sim`` on that commit), but it stopped
-three of fifteen
-whole-circuit runs, one of them a modulator_dc half, so it is not landed
-(design notes 12).
+0.000000 and 125.25 uW (`signoff sim` on that commit), but it stopped
+three of fifteen whole-circuit runs, one of them a modulator_dc half, so it
+is not landed (design notes 12).
 
 ### 3.4 Decimator
 
