@@ -78,7 +78,10 @@ configurations ended SIGNOFF OPEN, with every failure on the pending list.
 Only the README, the design review, the design notes and pending reasons
 changed after commit 64b9ce1. A second clean-clone run on commit 13a178e,
 alone on the machine, gave the same figures, exit 0 and SIGNOFF OPEN for
-both configurations in 32.3 minutes and 244 CPU minutes.
+both configurations in 32.3 minutes and 244 CPU minutes. A third, on commit
+b4a2fcf, gave the same figures, exit 0 and SIGNOFF OPEN for both
+configurations in 64.6 minutes and 495.6 CPU minutes on a slower host
+(section 6).
 
 ### 3.1 Locked rows on the block benches
 
@@ -250,7 +253,7 @@ The repository holds the following.
 
 ## 6. Simulation time
 
-The clean-clone run of `.ci/run` named in section 3 took 32.8 minutes on
+The clean-clone run of `.ci/run` on commit 64b9ce1 took 32.8 minutes on
 8 cores and 244 CPU minutes (the user and system time of the run and the
 processes it waited for), against a budget of 40 minutes and 200 CPU
 minutes. The machine ran two low-priority simulations beside it. The table
@@ -285,3 +288,9 @@ exceed the budget and ci_budget stands on the pending list. The block
 benches' mismatch samples run only what sets their rows (design notes
 12.6). The clean-clone run on commit ab39529, before those cuts, took 106.3
 minutes and 660 CPU minutes on a machine shared with other simulations.
+
+The last clean-clone run, on commit b4a2fcf, ran alone on its host and took
+64.6 minutes and 495.6 CPU minutes, twice the CPU of the same benches on
+commit 64b9ce1, so that host is slower. No reader of the process counters
+ran beside it, so its CPU a bench was not read, and the table above stays
+that of commit 64b9ce1.
