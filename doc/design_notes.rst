@@ -1513,3 +1513,18 @@ row is met, and the figures are those of 7.3 to the digits shown there.
 | comparator_decide.latch_errors     | 0          | 0              | 0           | 0           |
 | comparator_decide.chopper_errors   | 0          | 0              | 0           | 0           |
 | comparator_decide.decide_margin_ns | 6.30       | 6.08           | 5.03        | 7.21        |
+
+12.8 modulator_dc without its node shunt
+----------------------------------------
+
+The modulator_dc deck carries ``.option rshunt=1e12`` since 5.3, where the
+circuit of that time stopped at 13 us at ss_cold without it. To check that
+this still holds, modulator_dc was run at ss_cold on a copy of commit
+ca1ac33 with the option line removed (``signoff sim``, schematic). The
+B = -0.5 half stopped on a time step too small at 95.01 us and the
+B = +0.5 half at 104.01 us, both with 'trouble with node "clk"'. The
+stopped runs were not read with every node saved, so the cause is not
+located. It is taken to be the clk-edge stop of 12.4, which this run does
+not show. Fix: none beyond the deck's shunt, which stays. With it, all
+eight halves run through on the schematic (README, section 3.3). The stop
+belongs to the open finding D1.
